@@ -1,0 +1,39 @@
+PYTHON ?= python3
+PATTERNS = build/patterns
+RELEASE_CYCLE = 40
+DONE_CYCLE = 179
+TONE_HOLD = 181
+TONE_CYCLES = 1237
+CAL_CYCLES = 220
+
+.PHONY: all patterns logic test signoff main clean
+
+all: patterns logic
+
+patterns: $(PATTERNS)/static.inc $(PATTERNS)/onehot.inc $(PATTERNS)/midscale.inc $(PATTERNS)/tone.inc
+
+$(PATTERNS)/static.inc: python/houvex/patterns.py python/houvex/dwa.py
+	mkdir -p $(PATTERNS)
+	PYTHONPATH=python $(PYTHON) -m houvex.patterns static --settle 20 --out $@
+
+$(PATTERNS)/onehot.inc: python/houvex/patterns.py python/houvex/dwa.py
+	mkdir -p $(PATTERNS)
+	PYTHONPATH=python $(PYTHON) -m houvex.patterns onehot --settle 20 --out $@
+
+$(PATTERNS)/midscale.inc: python/houvex/patterns.py python/houvex/dwa.py
+	mkdir -p $(PATTERNS)
+	PYTHONPATH=python $(PYTHON) -m houvex.patterns midscale --cycles $(CAL_CYCLES) --out $@
+
+$(PATTERNS)/tone.inc: python/houvex/patterns.py python/houvex/dwa.py python/houvex/modulator.py
+	mkdir -p $(PATTERNS)
+	PYTHONPATH=python $(PYTHON) -m houvex.patterns tone --hold $(TONE_HOLD) --cycles $(TONE_CYCLES) --out $@
+
+-include mk/logic.mk
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,189 @@
+"""Clock and data sources of the transistor benches, written as a SPICE include file."""
+
+import argparse
+from pathlib import Path
+
+import numpy as np
+
+from houvex.dwa import ELEMENTS, dwa, thermometer
+from houvex.modulator import MID_SCALE, modulate, sine_words
+
+PERIOD_PS = 50_000
+EDGE_PS = 200
+SOURCE_OHMS = 50
+DEFAULT_SETTLE = 20
+LEAD_STEPS = 1
+POINTS_PER_LINE = 6
+
+
+def start_ps(k, periods=1):
+    """Start of step k in picoseconds, each step lasting `periods` clock periods of 50 ns."""
+    return k * periods * PERIOD_PS
+
+
+def start_time(k, periods=1):
+    """Start of step k in seconds.
+
+    The data lines of step k begin their 200 ps edge here and a running clock falls here. The
+    clock rises T/2 later, where the array's latches take the data.
+    """
+    return start_ps(k, periods) * 1e-12
+
+
+def clock_rise_time(k, periods=1):
+    """Time in seconds at which the clock starts to rise in step k, taking its data."""
+    return (start_ps(k, periods) + PERIOD_PS // 2) * 1e-12
+
+
+def data_points(bits, periods=1):
+    """PWL breakpoints (time in ps, level 0/1) of one data line, only where it changes."""
+    points = [(0, int(bits[0]))]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            start = start_ps(k, periods)
+            points.append((start, int(bits[k - 1])))
+            points.append((start + EDGE_PS, int(bits[k])))
+    return points
+
+
+def clock_points(steps, periods=1):
+    """PWL breakpoints of the clock: one pulse a step, high from T/2 to T into the step.
+
+    With one period a step this is the running clock. The static kinds hold each code for
+    `settle` periods after their single pulse, so nothing switches while the output settles.
+    """
+    points = [(0, 0)]
+    for k in range(steps):
+        rise = start_ps(k, periods) + PERIOD_PS // 2
+        fall = start_ps(k, periods) + PERIOD_PS
+        points += [(rise, 0), (rise + EDGE_PS, 1), (fall, 1), (fall + EDGE_PS, 0)]
+    return points
+
+
+def pwl_source(name, node, points):
+    values = [f"{time}p {'{vdd}' if level else '0'}" for time, level in points]
+    rows = [" ".join(values[i:i + POINTS_PER_LINE]) for i in range(0, len(values), POINTS_PER_LINE)]
+    body = "\n+ ".join(rows)
+    return f"V{name} {node}_src 0 PWL(\n+ {body} )\nR{name} {node}_src {node}_in {SOURCE_OHMS}\n"
+
+
+def write_include(path, lines, periods=1, note=""):
+    """Write the clock and the 32 data lines, one step a row of `lines` (N, 32).
+
+    Each line is a PWL source between 0 and {vdd} behind 50 ohm, from node <name>_src to
+    <name>_in, with linear 200 ps edges starting at the stated times.
+    """
+    lines = np.asarray(lines)
+    if lines.ndim != 2 or lines.shape[1] != ELEMENTS or lines.shape[0] == 0:
+        raise ValueError(f"lines must be (N, {ELEMENTS}) with N > 0, got shape {lines.shape}")
+    text = [f"* {note}\n" if note else ""]
+    text.append(pwl_source("clk", "clk", clock_points(lines.shape[0], periods)))
+    for j in range(ELEMENTS):
+        text.append(pwl_source(f"d{j}", f"d{j}", data_points(lines[:, j], periods)))
+    Path(path).write_text("".join(text))
+
+
+def words_path(path):
+    """The file beside the include file that holds the tone's words."""
+    words = Path(path).with_suffix(".npz")
+    if words == Path(path):
+        raise ValueError(f"the include file {path} must not end in .npz")
+    return words
+
+
+def midscale(cycles):
+    """DWA at y = 16 from reset: the two halves alternate."""
+    return dwa(np.full(cycles, MID_SCALE, dtype=np.int64))
+
+
+def tone(hold, cycles):
+    """Modulator held at mid-scale for `hold` words, then the -3 dBFS tone at bin 41 of 1024.
+
+    Returns (lines, y, din, enable) for all `cycles` words; the DWA pointer runs through.
+    """
+    if not 0 <= hold < cycles:
+        raise ValueError(f"hold {hold} must lie in 0..cycles-1 = {cycles - 1}")
+    din = np.zeros(cycles, dtype=np.int64)
+    din[hold:] = sine_words(cycles - hold)
+    enable = np.arange(cycles) >= hold
+    y = modulate(din, enable).y
+    return dwa(y), y, din, enable
+
+
+def static_codes():
+    """The 33 thermometer codes 0..32, code k turning on elements 0..k-1."""
+    return thermometer(np.arange(ELEMENTS + 1))
+
+
+def onehot():
+    """32 steps, step i turning on element i alone."""
+    return np.eye(ELEMENTS, dtype=np.uint8)
+
+
+def write_midscale(path, cycles):
+    write_include(path, midscale(cycles), note=f"midscale, {cycles} cycles")
+
+
+def write_tone(path, hold, cycles):
+    lines, y, din, enable = tone(hold, cycles)
+    write_include(path, lines, note=f"tone, hold {hold}, {cycles} cycles")
+    np.savez(words_path(path), y=y, din=din, enable=enable, lines=lines, hold=hold,
+             period_ps=PERIOD_PS)
+
+
+def with_lead(steps):
+    """The steps after LEAD_STEPS repeats of the first, which the bench spends on start-up."""
+    return np.vstack([steps[:1]] * LEAD_STEPS + [steps])
+
+
+def write_static(path, settle=DEFAULT_SETTLE):
+    write_include(path, with_lead(static_codes()), settle,
+                  note=f"static codes 0..32 after {LEAD_STEPS} lead step, {settle} periods each")
+
+
+def write_onehot(path, settle=DEFAULT_SETTLE):
+    write_include(path, with_lead(onehot()), settle,
+                  note=f"one element at a time after {LEAD_STEPS} lead step, {settle} periods each")
+
+
+def positive(text):
+    value = int(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive integer")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m houvex.patterns",
+                                     description="Write the benches' clock and data sources.")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+
+    kind = kinds.add_parser("midscale", help="DWA at mid-scale, running clock")
+    kind.add_argument("--cycles", type=positive, required=True)
+    kind.add_argument("--out", required=True)
+
+    kind = kinds.add_parser("tone", help="mid-scale hold, then the -3 dBFS tone")
+    kind.add_argument("--hold", type=int, required=True)
+    kind.add_argument("--cycles", type=positive, required=True)
+    kind.add_argument("--out", required=True)
+
+    for name, text in (("static", "33 thermometer codes"), ("onehot", "one element at a time")):
+        kind = kinds.add_parser(name, help=f"{text}, one clock pulse a code")
+        kind.add_argument("--settle", type=positive, default=DEFAULT_SETTLE)
+        kind.add_argument("--out", required=True)
+
+    args = parser.parse_args(argv)
+    if args.kind == "midscale":
+        write_midscale(args.out, args.cycles)
+    elif args.kind == "tone":
+        if not 0 <= args.hold < args.cycles:
+            parser.error(f"--hold must lie in 0..{args.cycles - 1}")
+        write_tone(args.out, args.hold, args.cycles)
+    elif args.kind == "static":
+        write_static(args.out, args.settle)
+    else:
+        write_onehot(args.out, args.settle)
+
+
+if __name__ == "__main__":
+    main()

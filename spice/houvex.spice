@@ -1,0 +1,28 @@
+* houvex: the whole transmit dac, every analog block and the wiring between them
+.include lpf.spice
+.subckt houvex VDD VSS CLK IREF D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SWAP STROBE CMP OUTP OUTN
+
+xbias VDD VSS IREF vbn vbc ibota ibtrim ibcmp bias_mirror
+
+xarray VDD VSS CLK vbn vbc D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 iop ion dac_array
+
+xfilter VDD VSS iop ion vgp vgn OUTP OUTN ibota lpf
+
+xtrim VDD VSS ibtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 vgp vgn trim_dac
+
+xcmp VDD VSS OUTP OUTN SWAP STROBE ibcmp CMP comparator
+
+* estimated wire loads between the blocks
+cw1 iop VSS 80f
+cw2 ion VSS 80f
+cw3 vgp VSS 30f
+cw4 vgn VSS 30f
+cw5 OUTP VSS 50f
+cw6 OUTN VSS 50f
+cw7 ibota VSS 20f
+cw8 ibtrim VSS 20f
+cw9 ibcmp VSS 20f
+.ends houvex
