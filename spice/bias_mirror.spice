@@ -7,9 +7,10 @@
 XMR  nrs  IREF VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMRC IREF VBC  nrs VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
 
-* vbn low-pass: 20 pF keeps kT/C at 14 uV, about -81 dBc of the level at full scale
-XRF IREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=7
-XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* vbn low-pass: the diode's 7 kohm and 1 kohm more into 5 pF plus the array's 34 pF of gates,
+* a 0.3 us time constant that start-up can wait for; kT/C of 40 pF is about -83 dBc of the level
+XRF IREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=1
+XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * cascode bias: 5 uA into a narrow long diode, so VBC sits one source drain voltage above a cascode vgs
 XMB VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -188,3 +188,21 @@ def test_command_line(tmp_path):
 def test_bad_command_lines_fail(argv):
     with pytest.raises(SystemExit):
         patterns.main(argv)
+
+
+def test_line_skews_cover_the_spread_once_each():
+    skews = patterns.line_skews_ps(2000)
+    assert sorted(skews) == [round(2000 * rank / 31) for rank in range(32)]
+    assert skews[0] == 0 and max(skews) == 2000
+
+
+def test_tone_lines_are_skewed(tmp_path):
+    path = tmp_path / "tone.inc"
+    patterns.write_tone(path, 3, 40)
+    sources = check_structure(path)
+    skews = patterns.line_skews_ps(patterns.TONE_SKEW_PS)
+    lines, _, _, _ = patterns.tone(3, 40)
+    for j in (1, 5, 30):
+        changes = [k for k in range(1, 40) if lines[k, j] != lines[k - 1, j]]
+        first = edges(sources[f"d{j}"][1])[0][0]
+        assert first == patterns.start_ps(changes[0]) + skews[j]

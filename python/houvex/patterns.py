@@ -12,7 +12,9 @@ PERIOD_PS = 50_000
 EDGE_PS = 200
 SOURCE_OHMS = 50
 DEFAULT_SETTLE = 20
-LEAD_STEPS = 1
+LEAD_STEPS = 5
+# the array's register must take every line on one clock edge however the lines are routed
+TONE_SKEW_PS = 2000
 POINTS_PER_LINE = 6
 
 
@@ -35,12 +37,12 @@ def clock_rise_time(k, periods=1):
     return (start_ps(k, periods) + PERIOD_PS // 2) * 1e-12
 
 
-def data_points(bits, periods=1):
+def data_points(bits, periods=1, delay_ps=0):
     """PWL breakpoints (time in ps, level 0/1) of one data line, only where it changes."""
     points = [(0, int(bits[0]))]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            start = start_ps(k, periods)
+            start = start_ps(k, periods) + delay_ps
             points.append((start, int(bits[k - 1])))
             points.append((start + EDGE_PS, int(bits[k])))
     return points
@@ -67,7 +69,13 @@ def pwl_source(name, node, points):
     return f"V{name} {node}_src 0 PWL(\n+ {body} )\nR{name} {node}_src {node}_in {SOURCE_OHMS}\n"
 
 
-def write_include(path, lines, periods=1, note=""):
+def line_skews_ps(spread_ps):
+    """Fixed delays of the 32 data lines, scattered over 0..spread_ps as routed lines would be."""
+    order = (np.arange(ELEMENTS) * 13) % ELEMENTS
+    return [int(round(spread_ps * rank / (ELEMENTS - 1))) for rank in order]
+
+
+def write_include(path, lines, periods=1, note="", skews_ps=None):
     """Write the clock and the 32 data lines, one step a row of `lines` (N, 32).
 
     Each line is a PWL source between 0 and {vdd} behind 50 ohm, from node <name>_src to
@@ -79,7 +87,8 @@ def write_include(path, lines, periods=1, note=""):
     text = [f"* {note}\n" if note else ""]
     text.append(pwl_source("clk", "clk", clock_points(lines.shape[0], periods)))
     for j in range(ELEMENTS):
-        text.append(pwl_source(f"d{j}", f"d{j}", data_points(lines[:, j], periods)))
+        delay = skews_ps[j] if skews_ps else 0
+        text.append(pwl_source(f"d{j}", f"d{j}", data_points(lines[:, j], periods, delay)))
     Path(path).write_text("".join(text))
 
 
@@ -126,7 +135,8 @@ def write_midscale(path, cycles):
 
 def write_tone(path, hold, cycles):
     lines, y, din, enable = tone(hold, cycles)
-    write_include(path, lines, note=f"tone, hold {hold}, {cycles} cycles")
+    write_include(path, lines, skews_ps=line_skews_ps(TONE_SKEW_PS),
+                  note=f"tone, hold {hold}, {cycles} cycles, data lines skewed over {TONE_SKEW_PS} ps")
     np.savez(words_path(path), y=y, din=din, enable=enable, lines=lines, hold=hold,
              period_ps=PERIOD_PS)
 
@@ -138,12 +148,12 @@ def with_lead(steps):
 
 def write_static(path, settle=DEFAULT_SETTLE):
     write_include(path, with_lead(static_codes()), settle,
-                  note=f"static codes 0..32 after {LEAD_STEPS} lead step, {settle} periods each")
+                  note=f"static codes 0..32 after {LEAD_STEPS} lead steps, {settle} periods each")
 
 
 def write_onehot(path, settle=DEFAULT_SETTLE):
     write_include(path, with_lead(onehot()), settle,
-                  note=f"one element at a time after {LEAD_STEPS} lead step, {settle} periods each")
+                  note=f"one element at a time after {LEAD_STEPS} lead steps, {settle} periods each")
 
 
 def positive(text):
