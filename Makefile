@@ -10,7 +10,8 @@ CAL_CYCLES = 220
 
 all: patterns logic
 
-patterns: $(PATTERNS)/static.inc $(PATTERNS)/onehot.inc $(PATTERNS)/midscale.inc $(PATTERNS)/tone.inc
+patterns: $(PATTERNS)/static.inc $(PATTERNS)/onehot.inc $(PATTERNS)/midscale.inc $(PATTERNS)/tone.inc \
+  $(PATTERNS)/skew.inc
 
 $(PATTERNS)/static.inc: python/houvex/patterns.py python/houvex/dwa.py
 	mkdir -p $(PATTERNS)
@@ -28,7 +29,13 @@ $(PATTERNS)/tone.inc: python/houvex/patterns.py python/houvex/dwa.py python/houv
 	mkdir -p $(PATTERNS)
 	PYTHONPATH=python $(PYTHON) -m houvex.patterns tone --hold $(TONE_HOLD) --cycles $(TONE_CYCLES) --out $@
 
--include mk/logic.mk
+$(PATTERNS)/skew.inc: python/houvex/patterns.py python/houvex/dwa.py
+	mkdir -p $(PATTERNS)
+	PYTHONPATH=python $(PYTHON) -m houvex.patterns midscale --cycles 8 --skew 20000 --out $@
+
+include mk/logic.mk
+
+logic: build/rtl/cal_ctrl.vvp
 
 test: all
 	$(PYTHON) -m pytest -q tests

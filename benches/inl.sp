@@ -16,6 +16,8 @@ xdut vdda 0 clk iref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + trim0 trim1 trim2 trim3 trim4 trim5 swap strobe cmp outp outn houvex
 
 .save v(outp) v(outn)
+* klu and device bypass for speed
+.option klu bypass=1
 .tran 1n 38u 0 20n uic
 .control
 set wr_singlescale

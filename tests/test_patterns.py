@@ -196,13 +196,12 @@ def test_line_skews_cover_the_spread_once_each():
     assert skews[0] == 0 and max(skews) == 2000
 
 
-def test_tone_lines_are_skewed(tmp_path):
-    path = tmp_path / "tone.inc"
-    patterns.write_tone(path, 3, 40)
+def test_midscale_lines_are_skewed(tmp_path):
+    path = tmp_path / "skew.inc"
+    patterns.write_midscale(path, 6, skew_ps=20000)
     sources = check_structure(path)
-    skews = patterns.line_skews_ps(patterns.TONE_SKEW_PS)
-    lines, _, _, _ = patterns.tone(3, 40)
+    skews = patterns.line_skews_ps(20000)
     for j in (1, 5, 30):
-        changes = [k for k in range(1, 40) if lines[k, j] != lines[k - 1, j]]
         first = edges(sources[f"d{j}"][1])[0][0]
-        assert first == patterns.start_ps(changes[0]) + skews[j]
+        assert first == patterns.start_ps(1) + skews[j]
+    assert edges(sources["clk"][1])[0][0] == PERIOD // 2

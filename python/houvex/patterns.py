@@ -13,8 +13,6 @@ EDGE_PS = 200
 SOURCE_OHMS = 50
 DEFAULT_SETTLE = 20
 LEAD_STEPS = 5
-# the array's register must take every line on one clock edge however the lines are routed
-TONE_SKEW_PS = 2000
 POINTS_PER_LINE = 6
 
 
@@ -129,14 +127,14 @@ def onehot():
     return np.eye(ELEMENTS, dtype=np.uint8)
 
 
-def write_midscale(path, cycles):
-    write_include(path, midscale(cycles), note=f"midscale, {cycles} cycles")
+def write_midscale(path, cycles, skew_ps=0):
+    write_include(path, midscale(cycles), skews_ps=line_skews_ps(skew_ps),
+                  note=f"midscale, {cycles} cycles, data lines skewed over {skew_ps} ps")
 
 
 def write_tone(path, hold, cycles):
     lines, y, din, enable = tone(hold, cycles)
-    write_include(path, lines, skews_ps=line_skews_ps(TONE_SKEW_PS),
-                  note=f"tone, hold {hold}, {cycles} cycles, data lines skewed over {TONE_SKEW_PS} ps")
+    write_include(path, lines, note=f"tone, hold {hold}, {cycles} cycles")
     np.savez(words_path(path), y=y, din=din, enable=enable, lines=lines, hold=hold,
              period_ps=PERIOD_PS)
 
@@ -170,6 +168,7 @@ def main(argv=None):
 
     kind = kinds.add_parser("midscale", help="DWA at mid-scale, running clock")
     kind.add_argument("--cycles", type=positive, required=True)
+    kind.add_argument("--skew", type=int, default=0, help="spread of the data lines' delays, ps")
     kind.add_argument("--out", required=True)
 
     kind = kinds.add_parser("tone", help="mid-scale hold, then the -3 dBFS tone")
@@ -184,7 +183,9 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     if args.kind == "midscale":
-        write_midscale(args.out, args.cycles)
+        if not 0 <= args.skew < PERIOD_PS // 2:
+            parser.error(f"--skew must lie in 0..{PERIOD_PS // 2 - 1} ps")
+        write_midscale(args.out, args.cycles, args.skew)
     elif args.kind == "tone":
         if not 0 <= args.hold < args.cycles:
             parser.error(f"--hold must lie in 0..{args.cycles - 1}")

@@ -1,0 +1,49 @@
+Houvex power-up calibration: supply ramp, reset, cal_ctrl acting, array rotating at mid-scale
+.include $ROOT/spice/houvex.spice
+.include $ROOT/build/patterns/midscale.inc
+.include $ROOT/benches/drivers.inc
+.include $ROOT/benches/cal_logic.inc
+
+* supply ramp from zero shows start-up; the bench's reference current and logic supply are steady
+vdda vdda 0 PWL(0 0 1u {vdd})
+vdig vdig 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref 20u
+
+* reset released between clock edges, 40 periods after the ramp starts
+vrst rstn_src 0 PWL(0 0 2.01u 0 2.0102u {vdd})
+rrst rstn_src rstn_in 50
+
+xdut vdda 0 clk iref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
++ trim0 trim1 trim2 trim3 trim4 trim5 swap strobe cmp outp outn houvex
+
+cload1 outp 0 2p
+cload2 outn 0 2p
+rload outp outn 10k
+
+.save v(outp) v(outn) v(done) v(sat) v(vdda) v(vref) i(vdda)
+* klu and device bypass for speed; the logic's xspice ports would otherwise cut trtol to 1
+.option xtrtol=7 klu bypass=1
+.tran 1n 10.85u 0 10n uic
+.control
+run
+rusage all
+let vd = v(outp) - v(outn)
+let pa = -i(vdda) * v(vdda)
+meas tran before avg vd from=1.6u to=2.0u
+let half = mean(v(vref)) / 2
+meas tran tdone when v(done)=$&half rise=1
+meas tran after avg vd from=10.0u to=10.8u
+meas tran pavg avg pa from=10.0u to=10.8u
+let offset_before_mv = 1000 * before
+let residual_mv = 1000 * abs(after)
+* rising clock edges from reset release to done, counting the first at 2.025 us
+let done_cycles = floor((tdone - 2.025u) / 50n) + 1
+let power_mw = 1000 * (pavg + 20u * mean(v(vref)))
+echo "offset_before_mv = $&offset_before_mv"
+echo "residual_mv = $&residual_mv"
+echo "done_cycles = $&done_cycles"
+echo "power_mw = $&power_mw"
+.endc
+.end

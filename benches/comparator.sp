@@ -1,0 +1,159 @@
+Houvex comparator: offset, decision time, swap and preamplifier noise
+
+Vdd vdd 0 {vdd}
+Ib1 vdd ib 10u
+
+* filter output stand-in: common mode VDD/2, each output through 200 ohm into
+* its 2 pF load; vofs is the searched offset, vstep the overdrive
+Vcm cm 0 {vdd/2}
+Vofs dofs 0 0
+Vstep dstep 0 pwl(0 0 1n 0) ac 1
+Bp inp_s 0 v = v(cm) + (v(dofs) + v(dstep)) / 2
+Bn inn_s 0 v = v(cm) - (v(dofs) + v(dstep)) / 2
+Rsp inp_s inp 200
+Rsn inn_s inn 200
+Clp inp 0 2p
+Cln inn 0 2p
+
+* strobe and swap from kit buffers, as the calibration logic drives them
+Vstb stb_s 0 pwl(0 0 1n 0)
+Vswp swp_s 0 0
+Rstb stb_s stb_r 50
+Rswp swp_s swp_r 50
+Xbs stb_r 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+Xbw swp_r 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
+
+Xdut vdd 0 inp inn swap strobe ib cmp comparator
+
+* load: the kit buffer that takes CMP into the logic
+Xbc cmp 0 0 vdd vdd cmp_x sky130_fd_sc_hd__buf_2
+
+.control
+* vectors live in the constants plot, so each run keeps them
+op
+setplot const
+let vsup = op1.v(vdd)
+let high = vsup
+let offset_mv = 0
+let offset_swap_mv = 0
+let up_ns = 0
+let dn_ns = 0
+let decide_ns = 0
+let kick_mv = 0
+let gain = 0
+let noise_mv = 0
+let supply_ua = 0
+alter @vstb[pwl] = [ 0 0 5n 0 5.2n $&high 20n $&high ]
+
+* trip point by bisection, one strobe a step
+let pass = 0
+while pass lt 2
+  setplot const
+  let low_mv = -10
+  let high_mv = 10
+  let step = 0
+  let above = 0
+  while step lt 16
+    setplot const
+    let mid = (low_mv + high_mv) / 2
+    let mid_v = mid / 1000
+    alter vofs dc = $&mid_v
+    tran 20p 12n
+    * with the inputs swapped the answer is inverted
+    let const.above = (v(cmp)[length(v(cmp)) - 1] gt const.vsup / 2) ne const.pass
+    if const.above
+      let const.high_mv = const.mid
+    else
+      let const.low_mv = const.mid
+    end
+    let const.step = const.step + 1
+  end
+  setplot const
+  if pass eq 0
+    let offset_mv = (low_mv + high_mv) / 2
+    alter vswp dc = $&high
+  else
+    let offset_swap_mv = (low_mv + high_mv) / 2
+    alter vswp dc = 0
+  end
+  let pass = pass + 1
+end
+
+* decision time at +-0.25 mV about the trip point: preset low, decide up,
+* then decide down from high; each input settles 400 ns (8 clock cycles, as
+* in the calibration) before its strobe
+setplot const
+let trip_v = offset_mv / 1000
+alter vofs dc = $&trip_v
+alter @vstep[pwl] = [ 0 -5m 45n -5m 45.2n 0.25m 470n 0.25m 470.2n -0.25m 900n -0.25m ]
+alter @vstb[pwl] = [ 0 0 20n 0 20.2n $&high 40n $&high 40.2n 0 445n 0 445.2n $&high 465n $&high 465.2n 0 870n 0 870.2n $&high 890n $&high 890.2n 0 ]
+tran 10p 900n
+let half = const.vsup / 2
+let vdiff_in = v(inp) - v(inn)
+meas tran t_strobe_up when v(strobe) = $&half rise = 2
+meas tran t_cmp_up when v(cmp) = $&half rise = 1 from = 440n
+meas tran t_strobe_dn when v(strobe) = $&half rise = 3
+meas tran t_cmp_dn when v(cmp) = $&half fall = 1 from = 865n
+meas tran kick_max max vdiff_in from = 440n to = 469n
+meas tran kick_min min vdiff_in from = 440n to = 469n
+let const.up_ns = (t_cmp_up - t_strobe_up) * 1e9
+let const.dn_ns = (t_cmp_dn - t_strobe_dn) * 1e9
+let const.decide_ns = const.up_ns
+if const.dn_ns gt const.up_ns
+  let const.decide_ns = const.dn_ns
+end
+let const.kick_mv = (kick_max - kick_min) * 1000
+* supply current while idle before a strobe, the bias current excluded
+meas tran idle_supply avg i(vdd) from = 430n to = 440n
+let const.supply_ua = -idle_supply * 1e6 - 10
+
+* swap check at +-10 mV
+setplot const
+alter @vstep[pwl] = [ 0 0 1n 0 ]
+alter @vstb[pwl] = [ 0 0 5n 0 5.2n $&high 20n $&high ]
+let swap_ok = 1
+let case = 0
+while case lt 4
+  setplot const
+  let sw = floor(case / 2)
+  let sign = 1 - 2 * (case - 2 * sw)
+  let in_v = sign * 0.01
+  let sw_v = sw * vsup
+  alter vofs dc = $&in_v
+  alter vswp dc = $&sw_v
+  tran 20p 12n
+  let expect = (1 + sign * (1 - 2 * const.sw)) / 2
+  let got = v(cmp)[length(v(cmp)) - 1] gt const.vsup / 2
+  if got ne expect
+    let const.swap_ok = 0
+  end
+  let const.case = const.case + 1
+end
+
+* preamplifier noise, an estimate: ngspice's devices are silent in a
+* transient, so the .noise of the static preamplifier with its swap switches
+* is integrated from 100 kHz (slower drift cancels with the offset) and
+* referred to the input by the low-frequency gain
+setplot const
+alter vofs dc = 0
+alter vswp dc = 0
+alter @vstb[pwl] = [ 0 0 1n 0 ]
+ac lin 1 100k 100k
+let const.gain = abs(v(xdut.pa) - v(xdut.pb))
+noise v(xdut.pa,xdut.pb) vstep dec 20 100k 10g
+let const.noise_mv = onoise_total / const.gain * 1000
+setplot const
+
+let mean_offset_mv = (offset_mv + offset_swap_mv) / 2
+echo "offset_mv = $&offset_mv"
+echo "offset_swap_mv = $&offset_swap_mv"
+echo "mean_offset_mv = $&mean_offset_mv"
+echo "decide_ns = $&decide_ns"
+echo "swap_ok = $&swap_ok"
+echo "kick_mv = $&kick_mv"
+echo "preamp_gain = $&gain"
+echo "noise_mv = $&noise_mv"
+echo "supply_ua = $&supply_ua"
+.endc
+
+.end

@@ -1,0 +1,29 @@
+# Review table
+
+Each finding of the design review of the architecture, and each case of the second review of the
+plan, with the change it brought and the test or run that covers it. "Run" means a row that
+`signoff run` judges in CI unless it says otherwise.
+
+## Design review of the architecture
+
+| id | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| R1 | The tone record started at the tone's onset | The tone pattern holds mid-scale until word 181, after done, and the record is the last 1024 of 1237 words, so 32 words settle first | tone bench (tone_sndr_typical, tone_sndr); tests/test_sndr.py: a slow leading ringing spoils the first 1024 samples and leaves the last 1024 unchanged | covered |
+| R2 | DC was inside the band | The SNDR measurement drops bins 0 to 4 (the window's DC lobe) | tests/test_sndr.py: adding DC leaves the figure unchanged | covered |
+| R3 | Array headroom and filter noise excluded each other in a voltage-mode filter | Current-input multiple-feedback filter: the array's current enters the summing nodes, held at the virtual ground at DC; RL carries the common-mode 320 uA | inl rows at every corner (codes 0 and 32 included); loop bench; the loop bench's .noise prints noise_uv (output noise of the filter in 2.5 MHz) | covered |
+| R4 | A low crossing turned both NMOS switches off | Each element has its own register with a cross-coupled slave, so both phases leave together, and drivers with a strong pull-up and a weak pull-down: the rising gate leads the falling one by about 0.12 ns at tt | tone bench prints h2_dbc and h3_dbc | covered |
+| R5 | The trim range must hold the offset plus the comparator's offset | Comparator offset sigma below 1 mV, trim range above 14 mV at every corner, sat flag in the logic | calpath bench (logic, comparator and trim DAC around a bench stand-in for the filter) with offsets of 0, +-7, 13.5 and 20 mV; the recorded ff_hot run with +-3 sigma offsets forced and the logic bench's range-edge cases are not built yet (signoff/pending) | open |
+| R6 | A truncating quantizer moved the offset once the signal started | Rounding quantizer y = (v + 1024) >> 11 | tests/test_modulator.py: the mean of y - 16 - din/2048 of a zero-mean tone stays within 1e-3 level; the model's DC print is not built yet | covered in part |
+| R7 | Both searches strobed on one phase of the mid-scale alternation | One extra cycle between the searches | cal bench with 30 mismatch runs (offset_residual_mc); the logic bench's check of the strobe phases is not built yet (signoff/pending) | covered in part |
+| R8 | CI time overran 30 minutes | Per-run budgets, faults aimed at short benches | CI duration is recorded in the README's results | recorded |
+| R9 | The SNDR budget did not reach the stretch | Thermal noise budget -74 dBc all-in, an RC filter on VBN | loop bench's noise_uv; the model's noise and mismatch shares are not built yet (signoff/pending) | covered in part |
+| R10 | The calibration residual was understated | Residual budget 1.25 mV against 2 mV | cal bench at every corner and in 30 mismatch runs; the logic bench's sweep across one trim step is not built yet (signoff/pending) | covered in part |
+
+## Second review of the plan
+
+| case | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| 1 | The amplifier's common mode could latch low at power-up | A common-mode detector in the amplifier pulls the first-stage outputs down while the output common mode is low, and is off in operation | startup bench, row startup_cm at every corner: release from the held low state, and a 1 ms supply ramp from zero | fixed |
+| 2 | Nothing held the modulator at mid-scale during calibration | The modulator's enable input: while it is low, din is forced to 0 and the error delays are held at zero, so y = 16 exactly; the modulator is enabled by done | tests/test_modulator.py: a nonzero din and a nonzero error state while enable is low give y = 16 every cycle | fixed |
+| 3 | The tone frequency was open, so distortion could fall out of band | The tone is at bin 41 of 1024 (0.80 MHz), so H2 and H3 fall in band | tone bench; tests/test_patterns.py; the model must use the same tone (signoff/pending) | fixed |
+| 4 | Data changed on the edge that closed the array's latches | Each element's register is a master latch, open while CLK is low, ahead of the slave open while CLK is high; the static benches clock each code in with one pulse | inl and unit benches use pulsed codes; the tone bench skews its 32 data lines over 2 ns | fixed |
