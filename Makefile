@@ -6,7 +6,7 @@ TONE_HOLD = 181
 TONE_CYCLES = 1237
 CAL_CYCLES = 220
 
-.PHONY: all patterns logic test signoff main clean
+.PHONY: all patterns logic test main trim-edges clean
 
 all: patterns logic
 
@@ -44,3 +44,13 @@ test: all
 
 clean:
 	rm -rf build
+
+# the main job: the tone through the whole circuit at typical, and its spectrum
+main: all
+	signoff sim signoff/houvex.toml tone --corner tt --samples 0 --out build/main
+	$(PYTHON) benches/plot_tone.py build/main/spec/tone/tt build/main/tone_spectrum.png
+
+# recorded run: offsets at plus and minus three sigma (3.5 mV untrimmed, 1 mV comparator) at ff_hot
+trim-edges: all
+	signoff sim signoff/houvex.toml calpath --corner ff_hot --samples 0 \
+	  --at offset_mv=10.5,-10.5 --at cmp_offset_mv=3,-3 --out build/trim-edges

@@ -1,0 +1,45 @@
+"""Spectrum of the tone bench's record as a small PNG: python3 benches/plot_tone.py RUN_FOLDER OUT.png"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from houvex.levels import read_record, sample
+from houvex.patterns import PERIOD_PS
+from houvex.sndr import MIN_LENGTH, blackman_harris, sndr_db
+
+WORDS_FILE = Path("build/patterns/tone.npz")
+
+
+def main(folder, out):
+    times, values = read_record(Path(folder) / "tone.txt")
+    words = len(np.load(WORDS_FILE)["y"])
+    instants = PERIOD_PS * 1e-12 * np.arange(words - MIN_LENGTH + 1, words + 1) - 1e-12
+    record = sample(times, values[:, 0], instants)
+
+    window = blackman_harris(record.size)
+    spectrum = np.abs(np.fft.rfft(record * window)) ** 2
+    spectrum_db = 10 * np.log10(spectrum / spectrum.max() + 1e-30)
+    frequency_mhz = np.arange(spectrum.size) * 20.0 / record.size
+
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(frequency_mhz, spectrum_db, linewidth=0.7)
+    axes.axvline(2.5, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dB relative to the tone)")
+    axes.set_ylim(-140, 5)
+    axes.set_xlim(0, 10)
+    axes.set_title(f"-3 dBFS tone at 0.80 MHz, 1024 words: in-band SNDR {sndr_db(record):.1f} dB",
+                   fontsize=9)
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
