@@ -1,26 +1,15 @@
 Houvex power-up calibration: supply ramp, reset, cal_ctrl acting, array rotating at mid-scale
-.include $ROOT/spice/houvex.spice
 .include $ROOT/build/patterns/midscale.inc
 .include $ROOT/benches/drivers.inc
+.include $ROOT/benches/dut.inc
 .include $ROOT/benches/cal_logic.inc
 
-* supply ramp from zero shows start-up; the bench's reference current and logic supply are steady
+* supply ramp from zero shows start-up
 vdda vdda 0 PWL(0 0 1u {vdd})
-vdig vdig 0 {vdd}
-vref vref 0 {vdd}
-iref vref iref 20u
 
 * reset released between clock edges, 40 periods after the ramp starts
 vrst rstn_src 0 PWL(0 0 2.01u 0 2.0102u {vdd})
 rrst rstn_src rstn_in 50
-
-xdut vdda 0 clk iref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
-+ trim0 trim1 trim2 trim3 trim4 trim5 swap strobe cmp outp outn houvex
-
-cload1 outp 0 2p
-cload2 outn 0 2p
-rload outp outn 10k
 
 .save v(outp) v(outn) v(done) v(sat) v(vdda) v(vref) i(vdda)
 * klu and device bypass for speed; the logic's xspice ports would otherwise cut trtol to 1
@@ -28,7 +17,6 @@ rload outp outn 10k
 .tran 1n 10.85u 0 10n uic
 .control
 run
-rusage all
 let vd = v(outp) - v(outn)
 let pa = -i(vdda) * v(vdda)
 meas tran before avg vd from=1.6u to=2.0u

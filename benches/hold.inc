@@ -1,4 +1,5 @@
-* calibration ports held by kit buffers: trim at its zero code 32, no swap, no strobe
+* calibration ports held by kit buffers: trim at its zero code 32, no swap, no strobe, and a kit
+* buffer reading the comparator
 vhigh high_src 0 {vdd}
 rhigh high_src high_in 50
 vlow low_src 0 0
@@ -11,3 +12,4 @@ xbt4 low_in 0 0 vdig vdig trim4 sky130_fd_sc_hd__buf_2
 xbt5 high_in 0 0 vdig vdig trim5 sky130_fd_sc_hd__buf_2
 xbsw low_in 0 0 vdig vdig swap sky130_fd_sc_hd__buf_2
 xbst low_in 0 0 vdig vdig strobe sky130_fd_sc_hd__buf_2
+xbcmp cmp 0 0 vdig vdig cmp_out sky130_fd_sc_hd__buf_2

@@ -1,6 +1,8 @@
-houvex loop gain of the filter amplifier, differential and common mode
+houvex loop gain of the filter amplifier, differential and common mode, loaded by the array, bias and trim dac
 .include $ROOT/spice/lpf.spice
 .param code=16
+* data line k is high below the code
+.func dk(k) {code>k ? vdd : 0}
 
 vsup vdd 0 {vdd}
 
@@ -8,58 +10,243 @@ vsup vdd 0 {vdd}
 * and its gain is t = (tv ti - 1) / (tv + ti + 2)
 
 * differential loop: ota in the filter, broken at its inputs
-ibias vdd ib 20u
 xrc vdd 0 xp xn vgp vgn outp outn lpf_rc
-xamp vdd 0 gn gp outp outn ib ota
+xamp vdd 0 gn gp outp outn ibota ota
 vbp gp vgp dc 0 ac 0
 vbn gn vgn dc 0 ac 0
 ibp 0 gp dc 0 ac 0
 ibn 0 gn dc 0 ac 0
 
-* array at a static code (mid-scale unless swept), trim dac at zero, output load
-isp xp 0 {code*20u}
-isn xn 0 {(32-code)*20u}
-cxp xp 0 0.6p
-cxn xn 0 0.6p
-itp vgp 0 5u
-itn vgn 0 5u
-cgp vgp 0 0.1p
-cgn vgn 0 0.1p
-* 10k across, 2 pF and the comparator's 20 fF on each side
+* its load: bias, array at a static code, trim dac at zero, the comparator's bias diode
+iref vdd iref 20u
+xbias vdd 0 iref vbn vbc ibota ibtrim ibcmp bias_mirror
+xarray vdd 0 clk vbn vbc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 xp xn dac_array
+xtrim vdd 0 ibtrim tlo tlo tlo tlo tlo thi vgp vgn trim_dac
+xmcmp ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* wire loads between the blocks as in the top cell; 10k across, 2 pF and the comparator's 20 fF
+cwxp xp 0 80f
+cwxn xn 0 80f
+cwvgp vgp 0 30f
+cwvgn vgn 0 30f
+cwibota ibota 0 20f
+cwoutp outp 0 50f
+cwoutn outn 0 50f
 rout outp outn 10k
 cop outp 0 2.02p
 con outn 0 2.02p
+* noise input, silent in the ac runs
+iin xp 0 dc 0 ac 0
 
 * common-mode loop: a second filter whose ota is built from its two halves, broken at the cm sense node
-ibias2 vdd ib2 20u
 xrc2 vdd 0 xp2 xn2 vgp2 vgn2 outp2 outn2 lpf_rc
-xcore2 vdd 0 vgn2 vgp2 outp2 outn2 ib2 cmf ota_core
+xcore2 vdd 0 vgn2 vgp2 outp2 outn2 ibota2 cmf ota_core
 xsense2 0 outp2 outn2 cmr ota_sense
 vbc cmf cmr dc 0 ac 0
 ibc 0 cmf dc 0 ac 0
-
-isp2 xp2 0 {code*20u}
-isn2 xn2 0 {(32-code)*20u}
-cxp2 xp2 0 0.6p
-cxn2 xn2 0 0.6p
-itp2 vgp2 0 5u
-itn2 vgn2 0 5u
-cgp2 vgp2 0 0.1p
-cgn2 vgn2 0 0.1p
+* the same load
+iref2 vdd iref2 20u
+xbias2 vdd 0 iref2 vbn2 vbc2 ibota2 ibtrim2 ibcmp2 bias_mirror
+xarray2 vdd 0 clk vbn2 vbc2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 xp2 xn2 dac_array
+xtrim2 vdd 0 ibtrim2 tlo tlo tlo tlo tlo thi vgp2 vgn2 trim_dac
+xmcmp2 ibcmp2 ibcmp2 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+cwxp2 xp2 0 80f
+cwxn2 xn2 0 80f
+cwvgp2 vgp2 0 30f
+cwvgn2 vgn2 0 30f
+cwibota2 ibota2 0 20f
+cwoutp2 outp2 0 50f
+cwoutn2 outn2 0 50f
 rout2 outp2 outn2 10k
 cop2 outp2 0 2.02p
 con2 outn2 0 2.02p
 
-.control
+* data lines and trim code 32 through 50 ohm, clock held low
+vd0 ds0 0 {dk(0)}
+vd1 ds1 0 {dk(1)}
+vd2 ds2 0 {dk(2)}
+vd3 ds3 0 {dk(3)}
+vd4 ds4 0 {dk(4)}
+vd5 ds5 0 {dk(5)}
+vd6 ds6 0 {dk(6)}
+vd7 ds7 0 {dk(7)}
+vd8 ds8 0 {dk(8)}
+vd9 ds9 0 {dk(9)}
+vd10 ds10 0 {dk(10)}
+vd11 ds11 0 {dk(11)}
+vd12 ds12 0 {dk(12)}
+vd13 ds13 0 {dk(13)}
+vd14 ds14 0 {dk(14)}
+vd15 ds15 0 {dk(15)}
+vd16 ds16 0 {dk(16)}
+vd17 ds17 0 {dk(17)}
+vd18 ds18 0 {dk(18)}
+vd19 ds19 0 {dk(19)}
+vd20 ds20 0 {dk(20)}
+vd21 ds21 0 {dk(21)}
+vd22 ds22 0 {dk(22)}
+vd23 ds23 0 {dk(23)}
+vd24 ds24 0 {dk(24)}
+vd25 ds25 0 {dk(25)}
+vd26 ds26 0 {dk(26)}
+vd27 ds27 0 {dk(27)}
+vd28 ds28 0 {dk(28)}
+vd29 ds29 0 {dk(29)}
+vd30 ds30 0 {dk(30)}
+vd31 ds31 0 {dk(31)}
+rd0 ds0 d0 50
+rd1 ds1 d1 50
+rd2 ds2 d2 50
+rd3 ds3 d3 50
+rd4 ds4 d4 50
+rd5 ds5 d5 50
+rd6 ds6 d6 50
+rd7 ds7 d7 50
+rd8 ds8 d8 50
+rd9 ds9 d9 50
+rd10 ds10 d10 50
+rd11 ds11 d11 50
+rd12 ds12 d12 50
+rd13 ds13 d13 50
+rd14 ds14 d14 50
+rd15 ds15 d15 50
+rd16 ds16 d16 50
+rd17 ds17 d17 50
+rd18 ds18 d18 50
+rd19 ds19 d19 50
+rd20 ds20 d20 50
+rd21 ds21 d21 50
+rd22 ds22 d22 50
+rd23 ds23 d23 50
+rd24 ds24 d24 50
+rd25 ds25 d25 50
+rd26 ds26 d26 50
+rd27 ds27 d27 50
+rd28 ds28 d28 50
+rd29 ds29 d29 50
+rd30 ds30 d30 50
+rd31 ds31 d31 50
+vclk cks 0 0
+rclk cks clk 50
+vtlo tlos 0 0
+rtlo tlos tlo 50
+vthi this 0 {vdd}
+rthi this thi 50
 
-* operating point: offsets at mid-scale
+* the master follows its data line while the clock is low; the slave holds whatever state the
+* operating point starts it in, so each is started in its element's state: s low steers to iop
+.nodeset v(xarray.xu0.s)={vdd-dk(0)} v(xarray.xu0.sb)={dk(0)} v(xarray2.xu0.s)={vdd-dk(0)} v(xarray2.xu0.sb)={dk(0)}
+.nodeset v(xarray.xu1.s)={vdd-dk(1)} v(xarray.xu1.sb)={dk(1)} v(xarray2.xu1.s)={vdd-dk(1)} v(xarray2.xu1.sb)={dk(1)}
+.nodeset v(xarray.xu2.s)={vdd-dk(2)} v(xarray.xu2.sb)={dk(2)} v(xarray2.xu2.s)={vdd-dk(2)} v(xarray2.xu2.sb)={dk(2)}
+.nodeset v(xarray.xu3.s)={vdd-dk(3)} v(xarray.xu3.sb)={dk(3)} v(xarray2.xu3.s)={vdd-dk(3)} v(xarray2.xu3.sb)={dk(3)}
+.nodeset v(xarray.xu4.s)={vdd-dk(4)} v(xarray.xu4.sb)={dk(4)} v(xarray2.xu4.s)={vdd-dk(4)} v(xarray2.xu4.sb)={dk(4)}
+.nodeset v(xarray.xu5.s)={vdd-dk(5)} v(xarray.xu5.sb)={dk(5)} v(xarray2.xu5.s)={vdd-dk(5)} v(xarray2.xu5.sb)={dk(5)}
+.nodeset v(xarray.xu6.s)={vdd-dk(6)} v(xarray.xu6.sb)={dk(6)} v(xarray2.xu6.s)={vdd-dk(6)} v(xarray2.xu6.sb)={dk(6)}
+.nodeset v(xarray.xu7.s)={vdd-dk(7)} v(xarray.xu7.sb)={dk(7)} v(xarray2.xu7.s)={vdd-dk(7)} v(xarray2.xu7.sb)={dk(7)}
+.nodeset v(xarray.xu8.s)={vdd-dk(8)} v(xarray.xu8.sb)={dk(8)} v(xarray2.xu8.s)={vdd-dk(8)} v(xarray2.xu8.sb)={dk(8)}
+.nodeset v(xarray.xu9.s)={vdd-dk(9)} v(xarray.xu9.sb)={dk(9)} v(xarray2.xu9.s)={vdd-dk(9)} v(xarray2.xu9.sb)={dk(9)}
+.nodeset v(xarray.xu10.s)={vdd-dk(10)} v(xarray.xu10.sb)={dk(10)} v(xarray2.xu10.s)={vdd-dk(10)} v(xarray2.xu10.sb)={dk(10)}
+.nodeset v(xarray.xu11.s)={vdd-dk(11)} v(xarray.xu11.sb)={dk(11)} v(xarray2.xu11.s)={vdd-dk(11)} v(xarray2.xu11.sb)={dk(11)}
+.nodeset v(xarray.xu12.s)={vdd-dk(12)} v(xarray.xu12.sb)={dk(12)} v(xarray2.xu12.s)={vdd-dk(12)} v(xarray2.xu12.sb)={dk(12)}
+.nodeset v(xarray.xu13.s)={vdd-dk(13)} v(xarray.xu13.sb)={dk(13)} v(xarray2.xu13.s)={vdd-dk(13)} v(xarray2.xu13.sb)={dk(13)}
+.nodeset v(xarray.xu14.s)={vdd-dk(14)} v(xarray.xu14.sb)={dk(14)} v(xarray2.xu14.s)={vdd-dk(14)} v(xarray2.xu14.sb)={dk(14)}
+.nodeset v(xarray.xu15.s)={vdd-dk(15)} v(xarray.xu15.sb)={dk(15)} v(xarray2.xu15.s)={vdd-dk(15)} v(xarray2.xu15.sb)={dk(15)}
+.nodeset v(xarray.xu16.s)={vdd-dk(16)} v(xarray.xu16.sb)={dk(16)} v(xarray2.xu16.s)={vdd-dk(16)} v(xarray2.xu16.sb)={dk(16)}
+.nodeset v(xarray.xu17.s)={vdd-dk(17)} v(xarray.xu17.sb)={dk(17)} v(xarray2.xu17.s)={vdd-dk(17)} v(xarray2.xu17.sb)={dk(17)}
+.nodeset v(xarray.xu18.s)={vdd-dk(18)} v(xarray.xu18.sb)={dk(18)} v(xarray2.xu18.s)={vdd-dk(18)} v(xarray2.xu18.sb)={dk(18)}
+.nodeset v(xarray.xu19.s)={vdd-dk(19)} v(xarray.xu19.sb)={dk(19)} v(xarray2.xu19.s)={vdd-dk(19)} v(xarray2.xu19.sb)={dk(19)}
+.nodeset v(xarray.xu20.s)={vdd-dk(20)} v(xarray.xu20.sb)={dk(20)} v(xarray2.xu20.s)={vdd-dk(20)} v(xarray2.xu20.sb)={dk(20)}
+.nodeset v(xarray.xu21.s)={vdd-dk(21)} v(xarray.xu21.sb)={dk(21)} v(xarray2.xu21.s)={vdd-dk(21)} v(xarray2.xu21.sb)={dk(21)}
+.nodeset v(xarray.xu22.s)={vdd-dk(22)} v(xarray.xu22.sb)={dk(22)} v(xarray2.xu22.s)={vdd-dk(22)} v(xarray2.xu22.sb)={dk(22)}
+.nodeset v(xarray.xu23.s)={vdd-dk(23)} v(xarray.xu23.sb)={dk(23)} v(xarray2.xu23.s)={vdd-dk(23)} v(xarray2.xu23.sb)={dk(23)}
+.nodeset v(xarray.xu24.s)={vdd-dk(24)} v(xarray.xu24.sb)={dk(24)} v(xarray2.xu24.s)={vdd-dk(24)} v(xarray2.xu24.sb)={dk(24)}
+.nodeset v(xarray.xu25.s)={vdd-dk(25)} v(xarray.xu25.sb)={dk(25)} v(xarray2.xu25.s)={vdd-dk(25)} v(xarray2.xu25.sb)={dk(25)}
+.nodeset v(xarray.xu26.s)={vdd-dk(26)} v(xarray.xu26.sb)={dk(26)} v(xarray2.xu26.s)={vdd-dk(26)} v(xarray2.xu26.sb)={dk(26)}
+.nodeset v(xarray.xu27.s)={vdd-dk(27)} v(xarray.xu27.sb)={dk(27)} v(xarray2.xu27.s)={vdd-dk(27)} v(xarray2.xu27.sb)={dk(27)}
+.nodeset v(xarray.xu28.s)={vdd-dk(28)} v(xarray.xu28.sb)={dk(28)} v(xarray2.xu28.s)={vdd-dk(28)} v(xarray2.xu28.sb)={dk(28)}
+.nodeset v(xarray.xu29.s)={vdd-dk(29)} v(xarray.xu29.sb)={dk(29)} v(xarray2.xu29.s)={vdd-dk(29)} v(xarray2.xu29.sb)={dk(29)}
+.nodeset v(xarray.xu30.s)={vdd-dk(30)} v(xarray.xu30.sb)={dk(30)} v(xarray2.xu30.s)={vdd-dk(30)} v(xarray2.xu30.sb)={dk(30)}
+.nodeset v(xarray.xu31.s)={vdd-dk(31)} v(xarray.xu31.sb)={dk(31)} v(xarray2.xu31.s)={vdd-dk(31)} v(xarray2.xu31.sb)={dk(31)}
+
+* starting points for the filter, the ota and the bias, so that newton converges directly at
+* every corner; the control section sets them again from the first op
+.param n_xp={vdd/2} n_xn={vdd/2} n_vgp={vdd/2} n_vgn={vdd/2}
+.param n_gp={vdd/2} n_gn={vdd/2} n_outp={vdd/2+(code-16)*15.625m} n_outn={vdd/2-(code-16)*15.625m}
+.param n_xp2={vdd/2} n_xn2={vdd/2} n_vgp2={vdd/2} n_vgn2={vdd/2}
+.param n_cmf={vdd/2} n_cmr={vdd/2} n_outp2={vdd/2+(code-16)*15.625m} n_outn2={vdd/2-(code-16)*15.625m}
+.param na_o1p={vdd-0.7} nb_o1p={vdd-0.7} na_o1n={vdd-0.7} nb_o1n={vdd-0.7} na_cmc={vdd-1} nb_cmc={vdd-1} na_tail=0.24 nb_tail=0.24
+.param na_d1p=0.52 nb_d1p=0.52 na_d1n=0.52 nb_d1n=0.52 na_su=0 nb_su=0
+.param nc_npr=0.35 nd_npr=0.35
+.nodeset v(xp)={n_xp} v(xn)={n_xn} v(vgp)={n_vgp} v(vgn)={n_vgn}
+.nodeset v(gp)={n_gp} v(gn)={n_gn} v(outp)={n_outp} v(outn)={n_outn}
+.nodeset v(xp2)={n_xp2} v(xn2)={n_xn2} v(vgp2)={n_vgp2} v(vgn2)={n_vgn2}
+.nodeset v(cmf)={n_cmf} v(cmr)={n_cmr} v(outp2)={n_outp2} v(outn2)={n_outn2}
+.nodeset v(xamp.xcore.o1p)={na_o1p} v(xamp.xcore.o1n)={na_o1n} v(xamp.xcore.cmc)={na_cmc} v(xamp.xcore.tail)={na_tail}
+.nodeset v(xamp.xcore.d1p)={na_d1p} v(xamp.xcore.d1n)={na_d1n} v(xamp.xcore.su)={na_su}
+.nodeset v(xcore2.o1p)={nb_o1p} v(xcore2.o1n)={nb_o1n} v(xcore2.cmc)={nb_cmc} v(xcore2.tail)={nb_tail}
+.nodeset v(xcore2.d1p)={nb_d1p} v(xcore2.d1n)={nb_d1n} v(xcore2.su)={nb_su}
+.nodeset v(xbias.npr)={nc_npr} v(xbias2.npr)={nd_npr}
+
+.control
+* gmin and source stepping pull every latch to its metastable point: if newton fails, fall back
+* to a transient op from its last iterate instead
+optran 1 0 0 0.4u 20u 0
+
+* first op, then the starting points from its solution, so that every later op converges directly
 op
-let out_offset_mv = 1e3 * (v(outp) - v(outn))
+foreach n xp xn vgp vgn gp gn outp outn xp2 xn2 vgp2 vgn2 cmf cmr outp2 outn2
+  let vn = v($n)
+  alterparam n_$n = $&vn
+end
+foreach n o1p o1n cmc tail d1p d1n su
+  let vn = v(xamp.xcore.$n)
+  alterparam na_$n = $&vn
+  let vn = v(xcore2.$n)
+  alterparam nb_$n = $&vn
+end
+let vn = v(xbias.npr)
+alterparam nc_npr = $&vn
+let vn = v(xbias2.npr)
+alterparam nd_npr = $&vn
+reset
+op
+
+* the code the latches hold: s low steers to iop, s near mid-supply is metastable
+let lo = v(vdd) / 4
+let hi = 3 * v(vdd) / 4
+let data_code = 0
+let array_code = 0
+let cm_array_code = 0
+let unlatched = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let data_code = data_code + (v(d$k) gt 2 * lo)
+end
+foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
+  let array_code = array_code + (v(xarray.$n) lt lo)
+  let cm_array_code = cm_array_code + (v(xarray2.$n) lt lo)
+  let unlatched = unlatched + (v(xarray.$n) ge lo) * (v(xarray.$n) le hi)
+  let unlatched = unlatched + (v(xarray2.$n) ge lo) * (v(xarray2.$n) le hi)
+end
+if unlatched gt 0
+  echo "Error: $&unlatched latches of the array lost their state in the operating point"
+end
+if (array_code ne data_code) or (cm_array_code ne data_code)
+  echo "Error: the arrays hold codes $&array_code and $&cm_array_code, not $&data_code"
+end
+
+* the level the code sets, about (2 code - 32) 15.625 mV; at mid-scale it is the offset
+let dc_out_mv = 1e3 * (v(outp) - v(outn))
+let out_offset_mv = dc_out_mv
 let ota_offset_mv = 1e3 * (v(gp) - v(gn))
 let out_cm_v = (v(outp) + v(outn)) / 2
+let x_cm_v = (v(xp) + v(xn)) / 2
+echo "array_code = $&array_code"
+echo "dc_out_mv = $&dc_out_mv"
 echo "out_offset_mv = $&out_offset_mv"
 echo "ota_offset_mv = $&ota_offset_mv"
 echo "out_cm_v = $&out_cm_v"
+echo "x_cm_v = $&x_cm_v"
 
 * voltage injection
 alter @vbp[acmag] = 0.5
@@ -67,6 +254,7 @@ alter @vbn[acmag] = 0.5
 alter @vbn[acphase] = 180
 alter @vbc[acmag] = 1
 ac dec 40 10 2g
+set acv = $curplot
 let tv = -(v(vgp) - v(vgn)) / (v(gp) - v(gn))
 let tvc = -v(cmr) / v(cmf)
 let gain = (v(outp) - v(outn)) / (v(gn) - v(gp))
@@ -84,14 +272,14 @@ let idm = i(vbp) - i(vbn)
 let ti = idm / (1 - idm)
 let tic = i(vbc) / (1 - i(vbc))
 
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let tc = (ac1.tvc * tic - 1) / (ac1.tvc + tic + 2)
+let t = ({$acv}.tv * ti - 1) / ({$acv}.tv + ti + 2)
+let tc = ({$acv}.tvc * tic - 1) / ({$acv}.tvc + tic + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 let tcdb = db(tc)
 let tcph = 180 / pi * cph(tc)
-let adb = db(ac1.gain)
-let amag = mag(ac1.gain)
+let adb = db({$acv}.gain)
+let amag = mag({$acv}.gain)
 
 meas ac ugf when tdb = 0 fall = 1
 meas ac phase_at_ugf find tph at = ugf
@@ -113,12 +301,12 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "gbw_mhz = $&gbw_mhz"
 
-* output noise in the band, differential, from the array's input
+* output noise in the band, differential, with the array, bias and trim dac making theirs
 alter @ibp[acmag] = 0
 alter @ibn[acmag] = 0
 alter @ibc[acmag] = 0
-alter @isp[acmag] = 1
-noise v(outp, outn) isp dec 20 1k 2.5meg
+alter @iin[acmag] = 1
+noise v(outp, outn) iin dec 20 1k 2.5meg
 let noise_uv = 1e6 * onoise_total
 echo "noise_uv = $&noise_uv"
 .endc

@@ -1,19 +1,11 @@
 Houvex array timing: data lines skewed over 20 ns must all switch on one clock edge
-.include $ROOT/spice/houvex.spice
 .include $ROOT/build/patterns/skew.inc
 .include $ROOT/benches/drivers.inc
+.include $ROOT/benches/dut.inc
 .include $ROOT/benches/hold.inc
-.include $ROOT/benches/load.inc
 
 * the lines change from the clock's falling edge to 5 ns before its rising edge
 vdda vdda 0 {vdd}
-vdig vdig 0 {vdd}
-vref vref 0 {vdd}
-iref vref iref 20u
-
-xdut vdda 0 clk iref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
-+ trim0 trim1 trim2 trim3 trim4 trim5 swap strobe cmp outp outn houvex
 
 .option klu bypass=1
 .tran 0.1n 400n 0 0.2n

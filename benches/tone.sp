@@ -1,24 +1,13 @@
 Houvex main function: calibration, then a -3 dBFS modulated tone through the whole circuit
-.include $ROOT/spice/houvex.spice
 .include $ROOT/build/patterns/tone.inc
 .include $ROOT/benches/drivers.inc
+.include $ROOT/benches/dut.inc
 .include $ROOT/benches/cal_logic.inc
 
 vdda vdda 0 PWL(0 0 1u {vdd})
-vdig vdig 0 {vdd}
-vref vref 0 {vdd}
-iref vref iref 20u
 
 vrst rstn_src 0 PWL(0 0 2.01u 0 2.0102u {vdd})
 rrst rstn_src rstn_in 50
-
-xdut vdda 0 clk iref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
-+ trim0 trim1 trim2 trim3 trim4 trim5 swap strobe cmp outp outn houvex
-
-cload1 outp 0 2p
-cload2 outn 0 2p
-rload outp outn 10k
 
 * the modulator leaves mid-scale at word 181, after done; the record is the last 1024 words
 .save v(outp) v(outn) v(done) v(vref)

@@ -26,3 +26,115 @@ bench starts from a supply ramp with all nodes at zero (uic), which also shows s
 **Simulation time.** The logic's XSPICE ports make ngspice cut trtol to 1, which doubled the time
 points of the whole circuit. Fix: `xtrtol=7`, KLU and device bypass in the transient benches took 3 us
 of the calibration bench from 102 s to 33 s. KLU is not used where a bench runs .noise.
+
+**Tone bench over its time limit.** With the 32 data lines skewed over 2 ns inside the tone bench,
+every line's edge became its own set of time points and the run had not finished after 20 minutes.
+Fix: the tone bench keeps aligned lines, and a short bench of its own (skew) drives the lines skewed
+over 20 ns into the array and holds the spread of the elements' switching instants (119 ps at tt,
+the rise and fall asymmetry of the make-before-break drivers). The tone bench takes about 14 minutes
+at tt.
+
+## Filter and amplifier
+
+**PMOS threshold.** The regular pfet_01v8 needs 1.24 V of source-gate voltage at 20 uA at tt, so
+nothing fitted on 1.71 V. Fix: pfet_01v8_lvt on the whole PMOS side.
+
+**DC gain of 51 dB in the first cut.** The 0.35 um lvt output PMOS had 390 uS of output conductance,
+a second-stage gain of 5.9. Fix: NMOS cascodes in the first stage with a gate that tracks the input
+common mode, and 0.5 um output devices: 66.9 dB at tt.
+
+**CMFB loads on the first-stage outputs.** Long devices put a pole near 10 MHz, below the
+common-mode crossover, and short ones halved the gain. Fix: the CMFB current is injected at the
+cascode sources, which moves that pole to about 300 MHz.
+
+**Output common mode 34 to 42 mV low.** The tail and load mirrors ran at different lengths and
+drain voltages. Fix: one long-channel mirror chain in one ratio and twice the CMFB
+transconductance: within -8 to +10 mV.
+
+**Sinks clipped at codes 0 and 32.** After the bias diode was lengthened the class-A sinks gave only
+335 uA and the level was 6.5 % low. Fix: the sinks hang on the 0.5 um IB diode, 628 uA.
+
+**Start-up latch.** Without a start-up circuit the output common mode stayed at 18 to 54 mV, from
+the held low state and from a 1 ms ramp alike. Fix: a common-mode detector with a 0.25 uA pull-up
+drives two pull-downs on the first-stage outputs; in operation its output sits near 1 mV and they
+are off.
+
+**DC gain at ff_hot at codes 0 and 32.** The lvt output PMOS's source-gate voltage fell to 0.24 V
+and the fixed loads went into triode: 48.6 dB. Fix: loads twice as wide and larger sinks, 55.5 dB.
+This is still below the 60 dB aim of the architecture at those two codes at ff_hot; INL there is
+0.005 LSB.
+
+**Filter at 3.74 MHz and Q 0.672 with ideal values.** The loop gain at f0 is only about 20. Fix: C1
+35.4 pF and C2 32.0 pF in place of 36 pF.
+
+**Amplifier offset.** A 96/1 input pair gave 0.90 mV sigma. Fix: 192/1, 0.69 mV in 30 runs.
+
+**The trim step is not R3 + R2.** RL carries part of the trim current, so the trim current's gain to
+the output is R2 + R3 + R2 R3 / RL, 1778 Ohm at tt. With the trim DAC sized for 1562 Ohm the step is
+0.57 mV and the range 18 mV at tt; the range still exceeds 14 mV at every corner and the residual
+budget still holds, so the sizes stay.
+
+## Calibration path
+
+**Trim DAC systematic DNL.** With equal switch sizes the MSB switch dropped 82 mV, so each bit's
+units saw a different drain voltage: 0.057 LSB. Fix: switch widths scale with the bit current, 0.004
+LSB.
+
+**Comparator wrong for 2 mV inputs.** The latch drove the set-reset latch directly, whose stored
+state loaded the latch's two outputs unequally. Fix: equal inverters between them and NOR gates in
+the set-reset latch.
+
+**Comparator offset 1.35 mV sigma.** Minimum-length cross-coupled devices and low-drop loads (gain
+9.5). Fix: longer cross-coupled pairs, a doubled latch input pair and 75 kOhm loads (gain about 15):
+0.795 mV in 30 runs.
+
+**Comparator tail at the edge of triode at ss_cold.** At 0.805 V input the tail had 0.117 V across
+it against 0.111 V of saturation voltage. Fix: a wider tail and a wider, shorter input pair of the
+same area: 0.147 V against 0.074 V.
+
+**Preamplifier noise 0.127 mV.** Its 25 MHz pole passed too much noise. Fix: the pole at about
+9 MHz, 0.067 mV (an estimate from .noise of the preamplifier and swap switches; the latch's own noise
+is not simulated).
+
+**Forced comparator offset did not cancel.** A bench offset source ahead of the comparator's inputs
+is swapped along with the signal, so it acts as output offset and the calibration trims it in. Fix:
+the range-edge runs force the comparator's offset with a source whose sign follows SWAP, as the
+offset of the comparator's own pair does.
+
+**Resistor sheet value.** res_high_po is about 320 Ohm a square in these models, not 2 kOhm as first
+assumed: 0p35 is 995 Ohm/um plus 964 Ohm of heads, 5p73 is 56.6 Ohm/um plus 73 Ohm.
+
+## Measurements
+
+**A short leading transient did not test the SNDR measurement.** The Blackman-Harris window tapers
+the record's start, so a 70 mV transient decaying over 4 clocks moved the figure by 0.3 dB only.
+Fix: a second test uses a ringing that decays over about 60 clocks, which spoils the first 1024
+samples by more than 10 dB and leaves the last 1024 unchanged.
+
+**A rectangular window read the ideal modulator at 45 dB.** The shaped noise above the band leaked
+in through its sidelobes. Fix: a 4-term Blackman-Harris window, 62.5 dB for the ideal 1024-word
+record.
+
+**The zero-mean test failed on 1024 samples** (1.95e-3 level against 1e-3), since the first and last
+error samples do not average out in a short record. Fix: 2^16 samples, 0.67e-3 level, which comes
+from the flooring shifts of the specified arithmetic.
+
+## Loop bench
+
+**The operating point lost the array's code.** With the transistor array as the filter's load and
+only .nodeset on the latches, Newton failed on the amplifier, and gmin and source stepping pulled
+every slave latch to mid-supply or all to one side (code 0 at ss_cold) with no warning. Fix:
+starting points that let Newton converge directly, gmin and source stepping off with a transient
+operating point as fallback, a second pass started from the first one's solution, and a check that
+voids the run when the latches do not hold the intended code.
+
+**Slow operating points at ss_cold.** About 80 Newton iterations a run, from the bias mirror's PMOS
+reference leg. Fix: a starting point on its node, about 10 iterations.
+
+## Open
+
+**Bias mirror headroom at ss_cold.** The regular pfet_01v8 reference diode needs about 1.16 V at
+ss_cold, so its node sits at 0.23 V and the NMOS that feeds it is in triode: IBOTA is 19.24 uA
+instead of 20 uA (-3.8 %). No row misses because of it. An lvt diode and mirror was tried; the loop
+bench's operating point then did not converge at ss_cold from its starting points, so the change
+was taken back until that bench's starting points follow it.
