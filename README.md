@@ -34,30 +34,32 @@ mismatch runs the row names.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| residual offset after calibration | at most 2 mV | 0.319 mV | tt | met |
-| residual offset, 30 mismatch runs at tt | at most 2 mV | 0.398 mV | tt, run 2 | met |
+| residual offset after calibration | at most 2 mV | 0.318 mV | tt | met |
+| residual offset, 30 mismatch runs at tt | at most 2 mV | 0.642 mV | tt, run 21 | met |
 | cycles from reset release to done | at most 160 | 139 | every corner | met |
-| offset before calibration, 30 runs at tt | reported | -1.37 to 2.76 mV | tt | reported |
-| residual offset (stretch) | at most 0.5 mV | 0.398 mV | tt, run 2 | met (stretch) |
-| unit current spread, 30 runs at ss_cold | at most 0.5 % | 0.349 % | ss_cold, run 9 | met on the schematic; extraction not built |
-| INL at typical | at most 0.25 LSB | 0.0084 LSB | tt | met |
-| INL at every corner | at most 0.5 LSB | 0.0084 LSB | tt | met |
-| tone SNDR at -3 dBFS, transistors, typical | at least 59 dB | 62.7 dB | tt | met |
-| tone SNDR at -3 dBFS, transistors, every corner | at least 57 dB | 62.1 dB | ff_hot | met |
+| offset before calibration, 30 runs at tt | reported | -2.48 to 2.06 mV | tt | reported |
+| residual offset at the corners (stretch) | at most 0.5 mV | 0.318 mV | tt | met (stretch) |
+| residual offset, 30 runs (stretch) | at most 0.5 mV | 0.642 mV | tt, run 21 | missed (stretch, gates nothing) |
+| unit current spread, 30 runs at ss_cold | at most 0.5 % | 0.448 % | ss_cold, run 14 | met on the schematic; extraction not built |
+| INL at typical | at most 0.25 LSB | 0.0035 LSB | tt | met |
+| INL at every corner | at most 0.5 LSB | 0.012 LSB | ff_hot | met |
+| tone SNDR at -3 dBFS, transistors, typical | at least 59 dB | 62.8 dB | tt | met |
+| tone SNDR at -3 dBFS, transistors, every corner | at least 57 dB | 62.4 dB | ff_hot | met |
 | power at typical | at most 8 mW | 4.31 mW | tt | met |
 | amplifier phase margin, differential loop | at least 55 deg | 68.1 deg | ff_hot | met |
-| amplifier phase margin, common-mode loop | at least 55 deg | 69.5 deg | ff_hot | met |
+| amplifier phase margin, common-mode loop | at least 55 deg | 69.9 deg | ff_hot | met |
 | filter start-up from the latched low state (own row) | at least 0.8 V | 0.846 V | ss_cold | met |
-| array switching spread with lines skewed over 20 ns (own row) | at most 200 ps | 173 ps | ss_cold | met |
+| array switching spread with lines skewed over 20 ns (own row) | at most 200 ps | 162 ps | ss_cold | met |
 | SNDR on the model, model agreement | 57 dB, 0.1 LSB | | | model not built (signoff/pending) |
 | logic bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack 0 | | | not built (signoff/pending) |
 
-At tt the tone bench reads H2 at -70.2 dBc and H3 at -69.2 dBc. The spectrum below is the tone bench
-at tt (docs/tone_spectrum_tt.png, made by benches/plot_tone.py from that run's record).
+The spectrum below is from an earlier run of the tone bench at tt on the same circuit (62.7 dB, H2
+-70.2 dBc, H3 -69.2 dBc; docs/tone_spectrum_tt.png, made by benches/plot_tone.py from that run's
+record).
 
 ![tone spectrum at typical](docs/tone_spectrum_tt.png)
 
-CI takes about 40 minutes on 8 cores, 33 of them in the sign-off's spec check, where the three tone
+CI takes about 35 minutes on 8 cores, 27 of them in the sign-off's spec check, where the three tone
 runs (about 14 minutes each) and the 33 calibration runs (about 2 minutes each) dominate. This is
 over the 30 minutes the architecture aims at.
 

@@ -138,3 +138,12 @@ ss_cold, so its node sits at 0.23 V and the NMOS that feeds it is in triode: IBO
 instead of 20 uA (-3.8 %). No row misses because of it. An lvt diode and mirror was tried; the loop
 bench's operating point then did not converge at ss_cold from its starting points, so the change
 was taken back until that bench's starting points follow it.
+
+**Unit spread close to its limit.** In the last CI run the unit bench read 0.14 to 0.45 % over the
+30 runs at ss_cold (0.20 to 0.35 % in the run before, whose netlist order drew other mismatch). The
+row holds, with little margin in its worst run; the drawn array's common-centroid placement and a
+look at the spread of the estimate come with the layout.
+
+**Residual offset over the 0.5 mV stretch.** One of the 30 mismatch runs at tt ends at 0.64 mV,
+within the 2 mV limit. The architecture expects the stretch to stay out of reach of a 6-bit trim with
+this search (design review R10).
