@@ -1,7 +1,6 @@
 """Spectrum of the tone bench's record as a small PNG: python3 benches/plot_tone.py RUN_FOLDER OUT.png"""
 
 import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -9,21 +8,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from houvex.levels import read_record, sample
-from houvex.patterns import PERIOD_PS
-from houvex.sndr import MIN_LENGTH, blackman_harris, sndr_db
-
-WORDS_FILE = Path("build/patterns/tone.npz")
+from houvex.sndr import power_spectrum, sndr_db
+from tone_post import tone_record
 
 
 def main(folder, out):
-    times, values = read_record(Path(folder) / "tone.txt")
-    words = len(np.load(WORDS_FILE)["y"])
-    instants = PERIOD_PS * 1e-12 * np.arange(words - MIN_LENGTH + 1, words + 1) - 1e-12
-    record = sample(times, values[:, 0], instants)
-
-    window = blackman_harris(record.size)
-    spectrum = np.abs(np.fft.rfft(record * window)) ** 2
+    record = tone_record(folder)
+    spectrum = power_spectrum(record)
     spectrum_db = 10 * np.log10(spectrum / spectrum.max() + 1e-30)
     frequency_mhz = np.arange(spectrum.size) * 20.0 / record.size
 

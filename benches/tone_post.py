@@ -12,14 +12,16 @@ from houvex.sndr import MIN_LENGTH, harmonics_dbc, sndr_db
 WORDS_FILE = Path("build/patterns/tone.npz")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    times, values = read_record(folder / "tone.txt")
+def tone_record(folder):
+    """The last 1024 words of a tone run, each read at the end of its clock period."""
+    times, values = read_record(Path(folder) / "tone.txt")
     words = len(np.load(WORDS_FILE)["y"])
-    period = PERIOD_PS * 1e-12
-    # each word's settled value, read at the end of its period
-    instants = period * np.arange(words - MIN_LENGTH + 1, words + 1) - 1e-12
-    record = sample(times, values[:, 0], instants)
+    instants = PERIOD_PS * 1e-12 * np.arange(words - MIN_LENGTH + 1, words + 1) - 1e-12
+    return sample(times, values[:, 0], instants)
+
+
+def main():
+    record = tone_record(os.environ["SIGNOFF_DIR"])
     h2, h3 = harmonics_dbc(record)
     print_figure("sndr_db", sndr_db(record))
     print_figure("h2_dbc", h2)
