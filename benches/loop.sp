@@ -20,8 +20,12 @@ ibn 0 gn dc 0 ac 0
 * its load: bias, array at a static code, trim dac at zero, the comparator's bias diode
 iref vdd iref 20u
 xbias vdd 0 iref vbn vbc ibota ibtrim ibcmp bias_mirror
-xarray vdd 0 clk vbn vbc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 xp xn dac_array
+xarray 0 vbn vbc c0_1 c1_1 c2_1 c3_1 c4_1 c5_1 c6_1 c7_1 c8_1 c9_1 c10_1 c11_1 c12_1 c13_1 c14_1 c15_1
++ c16_1 c17_1 c18_1 c19_1 c20_1 c21_1 c22_1 c23_1 c24_1 c25_1 c26_1 c27_1 c28_1 c29_1 c30_1 c31_1 dac_array
+xswitches vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
++ c0_1 c1_1 c2_1 c3_1 c4_1 c5_1 c6_1 c7_1 c8_1 c9_1 c10_1 c11_1 c12_1 c13_1 c14_1 c15_1
++ c16_1 c17_1 c18_1 c19_1 c20_1 c21_1 c22_1 c23_1 c24_1 c25_1 c26_1 c27_1 c28_1 c29_1 c30_1 c31_1 xp xn dac_switches
 xtrim vdd 0 ibtrim tlo tlo tlo tlo tlo thi vgp vgn trim_dac
 xmcmp ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * wire loads between the blocks as in the top cell; 10k across, 2 pF and the comparator's 20 fF
@@ -47,8 +51,12 @@ ibc 0 cmf dc 0 ac 0
 * the same load
 iref2 vdd iref2 20u
 xbias2 vdd 0 iref2 vbn2 vbc2 ibota2 ibtrim2 ibcmp2 bias_mirror
-xarray2 vdd 0 clk vbn2 vbc2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 xp2 xn2 dac_array
+xarray2 0 vbn2 vbc2 c0_2 c1_2 c2_2 c3_2 c4_2 c5_2 c6_2 c7_2 c8_2 c9_2 c10_2 c11_2 c12_2 c13_2 c14_2 c15_2
++ c16_2 c17_2 c18_2 c19_2 c20_2 c21_2 c22_2 c23_2 c24_2 c25_2 c26_2 c27_2 c28_2 c29_2 c30_2 c31_2 dac_array
+xswitches2 vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
++ c0_2 c1_2 c2_2 c3_2 c4_2 c5_2 c6_2 c7_2 c8_2 c9_2 c10_2 c11_2 c12_2 c13_2 c14_2 c15_2
++ c16_2 c17_2 c18_2 c19_2 c20_2 c21_2 c22_2 c23_2 c24_2 c25_2 c26_2 c27_2 c28_2 c29_2 c30_2 c31_2 xp2 xn2 dac_switches
 xtrim2 vdd 0 ibtrim2 tlo tlo tlo tlo tlo thi vgp2 vgn2 trim_dac
 xmcmp2 ibcmp2 ibcmp2 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 cwxp2 xp2 0 80f
@@ -136,38 +144,38 @@ rthi this thi 50
 
 * the master follows its data line while the clock is low; the slave holds whatever state the
 * operating point starts it in, so each is started in its element's state: s low steers to iop
-.nodeset v(xarray.xu0.s)={vdd-dk(0)} v(xarray.xu0.sb)={dk(0)} v(xarray2.xu0.s)={vdd-dk(0)} v(xarray2.xu0.sb)={dk(0)}
-.nodeset v(xarray.xu1.s)={vdd-dk(1)} v(xarray.xu1.sb)={dk(1)} v(xarray2.xu1.s)={vdd-dk(1)} v(xarray2.xu1.sb)={dk(1)}
-.nodeset v(xarray.xu2.s)={vdd-dk(2)} v(xarray.xu2.sb)={dk(2)} v(xarray2.xu2.s)={vdd-dk(2)} v(xarray2.xu2.sb)={dk(2)}
-.nodeset v(xarray.xu3.s)={vdd-dk(3)} v(xarray.xu3.sb)={dk(3)} v(xarray2.xu3.s)={vdd-dk(3)} v(xarray2.xu3.sb)={dk(3)}
-.nodeset v(xarray.xu4.s)={vdd-dk(4)} v(xarray.xu4.sb)={dk(4)} v(xarray2.xu4.s)={vdd-dk(4)} v(xarray2.xu4.sb)={dk(4)}
-.nodeset v(xarray.xu5.s)={vdd-dk(5)} v(xarray.xu5.sb)={dk(5)} v(xarray2.xu5.s)={vdd-dk(5)} v(xarray2.xu5.sb)={dk(5)}
-.nodeset v(xarray.xu6.s)={vdd-dk(6)} v(xarray.xu6.sb)={dk(6)} v(xarray2.xu6.s)={vdd-dk(6)} v(xarray2.xu6.sb)={dk(6)}
-.nodeset v(xarray.xu7.s)={vdd-dk(7)} v(xarray.xu7.sb)={dk(7)} v(xarray2.xu7.s)={vdd-dk(7)} v(xarray2.xu7.sb)={dk(7)}
-.nodeset v(xarray.xu8.s)={vdd-dk(8)} v(xarray.xu8.sb)={dk(8)} v(xarray2.xu8.s)={vdd-dk(8)} v(xarray2.xu8.sb)={dk(8)}
-.nodeset v(xarray.xu9.s)={vdd-dk(9)} v(xarray.xu9.sb)={dk(9)} v(xarray2.xu9.s)={vdd-dk(9)} v(xarray2.xu9.sb)={dk(9)}
-.nodeset v(xarray.xu10.s)={vdd-dk(10)} v(xarray.xu10.sb)={dk(10)} v(xarray2.xu10.s)={vdd-dk(10)} v(xarray2.xu10.sb)={dk(10)}
-.nodeset v(xarray.xu11.s)={vdd-dk(11)} v(xarray.xu11.sb)={dk(11)} v(xarray2.xu11.s)={vdd-dk(11)} v(xarray2.xu11.sb)={dk(11)}
-.nodeset v(xarray.xu12.s)={vdd-dk(12)} v(xarray.xu12.sb)={dk(12)} v(xarray2.xu12.s)={vdd-dk(12)} v(xarray2.xu12.sb)={dk(12)}
-.nodeset v(xarray.xu13.s)={vdd-dk(13)} v(xarray.xu13.sb)={dk(13)} v(xarray2.xu13.s)={vdd-dk(13)} v(xarray2.xu13.sb)={dk(13)}
-.nodeset v(xarray.xu14.s)={vdd-dk(14)} v(xarray.xu14.sb)={dk(14)} v(xarray2.xu14.s)={vdd-dk(14)} v(xarray2.xu14.sb)={dk(14)}
-.nodeset v(xarray.xu15.s)={vdd-dk(15)} v(xarray.xu15.sb)={dk(15)} v(xarray2.xu15.s)={vdd-dk(15)} v(xarray2.xu15.sb)={dk(15)}
-.nodeset v(xarray.xu16.s)={vdd-dk(16)} v(xarray.xu16.sb)={dk(16)} v(xarray2.xu16.s)={vdd-dk(16)} v(xarray2.xu16.sb)={dk(16)}
-.nodeset v(xarray.xu17.s)={vdd-dk(17)} v(xarray.xu17.sb)={dk(17)} v(xarray2.xu17.s)={vdd-dk(17)} v(xarray2.xu17.sb)={dk(17)}
-.nodeset v(xarray.xu18.s)={vdd-dk(18)} v(xarray.xu18.sb)={dk(18)} v(xarray2.xu18.s)={vdd-dk(18)} v(xarray2.xu18.sb)={dk(18)}
-.nodeset v(xarray.xu19.s)={vdd-dk(19)} v(xarray.xu19.sb)={dk(19)} v(xarray2.xu19.s)={vdd-dk(19)} v(xarray2.xu19.sb)={dk(19)}
-.nodeset v(xarray.xu20.s)={vdd-dk(20)} v(xarray.xu20.sb)={dk(20)} v(xarray2.xu20.s)={vdd-dk(20)} v(xarray2.xu20.sb)={dk(20)}
-.nodeset v(xarray.xu21.s)={vdd-dk(21)} v(xarray.xu21.sb)={dk(21)} v(xarray2.xu21.s)={vdd-dk(21)} v(xarray2.xu21.sb)={dk(21)}
-.nodeset v(xarray.xu22.s)={vdd-dk(22)} v(xarray.xu22.sb)={dk(22)} v(xarray2.xu22.s)={vdd-dk(22)} v(xarray2.xu22.sb)={dk(22)}
-.nodeset v(xarray.xu23.s)={vdd-dk(23)} v(xarray.xu23.sb)={dk(23)} v(xarray2.xu23.s)={vdd-dk(23)} v(xarray2.xu23.sb)={dk(23)}
-.nodeset v(xarray.xu24.s)={vdd-dk(24)} v(xarray.xu24.sb)={dk(24)} v(xarray2.xu24.s)={vdd-dk(24)} v(xarray2.xu24.sb)={dk(24)}
-.nodeset v(xarray.xu25.s)={vdd-dk(25)} v(xarray.xu25.sb)={dk(25)} v(xarray2.xu25.s)={vdd-dk(25)} v(xarray2.xu25.sb)={dk(25)}
-.nodeset v(xarray.xu26.s)={vdd-dk(26)} v(xarray.xu26.sb)={dk(26)} v(xarray2.xu26.s)={vdd-dk(26)} v(xarray2.xu26.sb)={dk(26)}
-.nodeset v(xarray.xu27.s)={vdd-dk(27)} v(xarray.xu27.sb)={dk(27)} v(xarray2.xu27.s)={vdd-dk(27)} v(xarray2.xu27.sb)={dk(27)}
-.nodeset v(xarray.xu28.s)={vdd-dk(28)} v(xarray.xu28.sb)={dk(28)} v(xarray2.xu28.s)={vdd-dk(28)} v(xarray2.xu28.sb)={dk(28)}
-.nodeset v(xarray.xu29.s)={vdd-dk(29)} v(xarray.xu29.sb)={dk(29)} v(xarray2.xu29.s)={vdd-dk(29)} v(xarray2.xu29.sb)={dk(29)}
-.nodeset v(xarray.xu30.s)={vdd-dk(30)} v(xarray.xu30.sb)={dk(30)} v(xarray2.xu30.s)={vdd-dk(30)} v(xarray2.xu30.sb)={dk(30)}
-.nodeset v(xarray.xu31.s)={vdd-dk(31)} v(xarray.xu31.sb)={dk(31)} v(xarray2.xu31.s)={vdd-dk(31)} v(xarray2.xu31.sb)={dk(31)}
+.nodeset v(xswitches.xu0.s)={vdd-dk(0)} v(xswitches.xu0.sb)={dk(0)} v(xswitches2.xu0.s)={vdd-dk(0)} v(xswitches2.xu0.sb)={dk(0)}
+.nodeset v(xswitches.xu1.s)={vdd-dk(1)} v(xswitches.xu1.sb)={dk(1)} v(xswitches2.xu1.s)={vdd-dk(1)} v(xswitches2.xu1.sb)={dk(1)}
+.nodeset v(xswitches.xu2.s)={vdd-dk(2)} v(xswitches.xu2.sb)={dk(2)} v(xswitches2.xu2.s)={vdd-dk(2)} v(xswitches2.xu2.sb)={dk(2)}
+.nodeset v(xswitches.xu3.s)={vdd-dk(3)} v(xswitches.xu3.sb)={dk(3)} v(xswitches2.xu3.s)={vdd-dk(3)} v(xswitches2.xu3.sb)={dk(3)}
+.nodeset v(xswitches.xu4.s)={vdd-dk(4)} v(xswitches.xu4.sb)={dk(4)} v(xswitches2.xu4.s)={vdd-dk(4)} v(xswitches2.xu4.sb)={dk(4)}
+.nodeset v(xswitches.xu5.s)={vdd-dk(5)} v(xswitches.xu5.sb)={dk(5)} v(xswitches2.xu5.s)={vdd-dk(5)} v(xswitches2.xu5.sb)={dk(5)}
+.nodeset v(xswitches.xu6.s)={vdd-dk(6)} v(xswitches.xu6.sb)={dk(6)} v(xswitches2.xu6.s)={vdd-dk(6)} v(xswitches2.xu6.sb)={dk(6)}
+.nodeset v(xswitches.xu7.s)={vdd-dk(7)} v(xswitches.xu7.sb)={dk(7)} v(xswitches2.xu7.s)={vdd-dk(7)} v(xswitches2.xu7.sb)={dk(7)}
+.nodeset v(xswitches.xu8.s)={vdd-dk(8)} v(xswitches.xu8.sb)={dk(8)} v(xswitches2.xu8.s)={vdd-dk(8)} v(xswitches2.xu8.sb)={dk(8)}
+.nodeset v(xswitches.xu9.s)={vdd-dk(9)} v(xswitches.xu9.sb)={dk(9)} v(xswitches2.xu9.s)={vdd-dk(9)} v(xswitches2.xu9.sb)={dk(9)}
+.nodeset v(xswitches.xu10.s)={vdd-dk(10)} v(xswitches.xu10.sb)={dk(10)} v(xswitches2.xu10.s)={vdd-dk(10)} v(xswitches2.xu10.sb)={dk(10)}
+.nodeset v(xswitches.xu11.s)={vdd-dk(11)} v(xswitches.xu11.sb)={dk(11)} v(xswitches2.xu11.s)={vdd-dk(11)} v(xswitches2.xu11.sb)={dk(11)}
+.nodeset v(xswitches.xu12.s)={vdd-dk(12)} v(xswitches.xu12.sb)={dk(12)} v(xswitches2.xu12.s)={vdd-dk(12)} v(xswitches2.xu12.sb)={dk(12)}
+.nodeset v(xswitches.xu13.s)={vdd-dk(13)} v(xswitches.xu13.sb)={dk(13)} v(xswitches2.xu13.s)={vdd-dk(13)} v(xswitches2.xu13.sb)={dk(13)}
+.nodeset v(xswitches.xu14.s)={vdd-dk(14)} v(xswitches.xu14.sb)={dk(14)} v(xswitches2.xu14.s)={vdd-dk(14)} v(xswitches2.xu14.sb)={dk(14)}
+.nodeset v(xswitches.xu15.s)={vdd-dk(15)} v(xswitches.xu15.sb)={dk(15)} v(xswitches2.xu15.s)={vdd-dk(15)} v(xswitches2.xu15.sb)={dk(15)}
+.nodeset v(xswitches.xu16.s)={vdd-dk(16)} v(xswitches.xu16.sb)={dk(16)} v(xswitches2.xu16.s)={vdd-dk(16)} v(xswitches2.xu16.sb)={dk(16)}
+.nodeset v(xswitches.xu17.s)={vdd-dk(17)} v(xswitches.xu17.sb)={dk(17)} v(xswitches2.xu17.s)={vdd-dk(17)} v(xswitches2.xu17.sb)={dk(17)}
+.nodeset v(xswitches.xu18.s)={vdd-dk(18)} v(xswitches.xu18.sb)={dk(18)} v(xswitches2.xu18.s)={vdd-dk(18)} v(xswitches2.xu18.sb)={dk(18)}
+.nodeset v(xswitches.xu19.s)={vdd-dk(19)} v(xswitches.xu19.sb)={dk(19)} v(xswitches2.xu19.s)={vdd-dk(19)} v(xswitches2.xu19.sb)={dk(19)}
+.nodeset v(xswitches.xu20.s)={vdd-dk(20)} v(xswitches.xu20.sb)={dk(20)} v(xswitches2.xu20.s)={vdd-dk(20)} v(xswitches2.xu20.sb)={dk(20)}
+.nodeset v(xswitches.xu21.s)={vdd-dk(21)} v(xswitches.xu21.sb)={dk(21)} v(xswitches2.xu21.s)={vdd-dk(21)} v(xswitches2.xu21.sb)={dk(21)}
+.nodeset v(xswitches.xu22.s)={vdd-dk(22)} v(xswitches.xu22.sb)={dk(22)} v(xswitches2.xu22.s)={vdd-dk(22)} v(xswitches2.xu22.sb)={dk(22)}
+.nodeset v(xswitches.xu23.s)={vdd-dk(23)} v(xswitches.xu23.sb)={dk(23)} v(xswitches2.xu23.s)={vdd-dk(23)} v(xswitches2.xu23.sb)={dk(23)}
+.nodeset v(xswitches.xu24.s)={vdd-dk(24)} v(xswitches.xu24.sb)={dk(24)} v(xswitches2.xu24.s)={vdd-dk(24)} v(xswitches2.xu24.sb)={dk(24)}
+.nodeset v(xswitches.xu25.s)={vdd-dk(25)} v(xswitches.xu25.sb)={dk(25)} v(xswitches2.xu25.s)={vdd-dk(25)} v(xswitches2.xu25.sb)={dk(25)}
+.nodeset v(xswitches.xu26.s)={vdd-dk(26)} v(xswitches.xu26.sb)={dk(26)} v(xswitches2.xu26.s)={vdd-dk(26)} v(xswitches2.xu26.sb)={dk(26)}
+.nodeset v(xswitches.xu27.s)={vdd-dk(27)} v(xswitches.xu27.sb)={dk(27)} v(xswitches2.xu27.s)={vdd-dk(27)} v(xswitches2.xu27.sb)={dk(27)}
+.nodeset v(xswitches.xu28.s)={vdd-dk(28)} v(xswitches.xu28.sb)={dk(28)} v(xswitches2.xu28.s)={vdd-dk(28)} v(xswitches2.xu28.sb)={dk(28)}
+.nodeset v(xswitches.xu29.s)={vdd-dk(29)} v(xswitches.xu29.sb)={dk(29)} v(xswitches2.xu29.s)={vdd-dk(29)} v(xswitches2.xu29.sb)={dk(29)}
+.nodeset v(xswitches.xu30.s)={vdd-dk(30)} v(xswitches.xu30.sb)={dk(30)} v(xswitches2.xu30.s)={vdd-dk(30)} v(xswitches2.xu30.sb)={dk(30)}
+.nodeset v(xswitches.xu31.s)={vdd-dk(31)} v(xswitches.xu31.sb)={dk(31)} v(xswitches2.xu31.s)={vdd-dk(31)} v(xswitches2.xu31.sb)={dk(31)}
 
 * starting points for the filter, the ota and the bias, so that newton converges directly at
 * every corner; the control section sets them again from the first op
@@ -223,10 +231,10 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let data_code = data_code + (v(d$k) gt 2 * lo)
 end
 foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
-  let array_code = array_code + (v(xarray.$n) lt lo)
-  let cm_array_code = cm_array_code + (v(xarray2.$n) lt lo)
-  let unlatched = unlatched + (v(xarray.$n) ge lo) * (v(xarray.$n) le hi)
-  let unlatched = unlatched + (v(xarray2.$n) ge lo) * (v(xarray2.$n) le hi)
+  let array_code = array_code + (v(xswitches.$n) lt lo)
+  let cm_array_code = cm_array_code + (v(xswitches2.$n) lt lo)
+  let unlatched = unlatched + (v(xswitches.$n) ge lo) * (v(xswitches.$n) le hi)
+  let unlatched = unlatched + (v(xswitches2.$n) ge lo) * (v(xswitches2.$n) le hi)
 end
 if unlatched gt 0
   echo "Error: $&unlatched latches of the array lost their state in the operating point"

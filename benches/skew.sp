@@ -16,7 +16,7 @@ let first = 1
 let last = 0
 * every element flips each cycle at mid-scale: its first crossing after the rising edge at 225 ns
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  meas tran tcross when v(xdut.xarray.xu{$j}.gp)=$&half td=220n cross=1
+  meas tran tcross when v(xdut.xswitches.xu{$j}.gp)=$&half td=220n cross=1
   if tcross lt first
     let first = tcross
   end

@@ -1,53 +1,71 @@
-* dac_array: 32 unit elements, one instance each, with a shared clock buffer
-.include dac_unit.spice
-.subckt dac_array VDD VSS CLK VBN VBC D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 IOP ION
+* dac_array: the unit current array, 32 cascoded nmos sources; c<k> is unit k's cascode drain
+.subckt dac_array VSS VBN VBC C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
++ C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27 C28 C29 C30 C31
 
-* clock buffer: two stages to the latches' clock, one more for its complement
-XMB1 ck1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 ck1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB3 ckp ck1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB4 ckp ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB5 ckn ckp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB6 ckn ckp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* elements
-XU0 VDD VSS ckp ckn VBN VBC D0 IOP ION dac_unit
-XU1 VDD VSS ckp ckn VBN VBC D1 IOP ION dac_unit
-XU2 VDD VSS ckp ckn VBN VBC D2 IOP ION dac_unit
-XU3 VDD VSS ckp ckn VBN VBC D3 IOP ION dac_unit
-XU4 VDD VSS ckp ckn VBN VBC D4 IOP ION dac_unit
-XU5 VDD VSS ckp ckn VBN VBC D5 IOP ION dac_unit
-XU6 VDD VSS ckp ckn VBN VBC D6 IOP ION dac_unit
-XU7 VDD VSS ckp ckn VBN VBC D7 IOP ION dac_unit
-XU8 VDD VSS ckp ckn VBN VBC D8 IOP ION dac_unit
-XU9 VDD VSS ckp ckn VBN VBC D9 IOP ION dac_unit
-XU10 VDD VSS ckp ckn VBN VBC D10 IOP ION dac_unit
-XU11 VDD VSS ckp ckn VBN VBC D11 IOP ION dac_unit
-XU12 VDD VSS ckp ckn VBN VBC D12 IOP ION dac_unit
-XU13 VDD VSS ckp ckn VBN VBC D13 IOP ION dac_unit
-XU14 VDD VSS ckp ckn VBN VBC D14 IOP ION dac_unit
-XU15 VDD VSS ckp ckn VBN VBC D15 IOP ION dac_unit
-XU16 VDD VSS ckp ckn VBN VBC D16 IOP ION dac_unit
-XU17 VDD VSS ckp ckn VBN VBC D17 IOP ION dac_unit
-XU18 VDD VSS ckp ckn VBN VBC D18 IOP ION dac_unit
-XU19 VDD VSS ckp ckn VBN VBC D19 IOP ION dac_unit
-XU20 VDD VSS ckp ckn VBN VBC D20 IOP ION dac_unit
-XU21 VDD VSS ckp ckn VBN VBC D21 IOP ION dac_unit
-XU22 VDD VSS ckp ckn VBN VBC D22 IOP ION dac_unit
-XU23 VDD VSS ckp ckn VBN VBC D23 IOP ION dac_unit
-XU24 VDD VSS ckp ckn VBN VBC D24 IOP ION dac_unit
-XU25 VDD VSS ckp ckn VBN VBC D25 IOP ION dac_unit
-XU26 VDD VSS ckp ckn VBN VBC D26 IOP ION dac_unit
-XU27 VDD VSS ckp ckn VBN VBC D27 IOP ION dac_unit
-XU28 VDD VSS ckp ckn VBN VBC D28 IOP ION dac_unit
-XU29 VDD VSS ckp ckn VBN VBC D29 IOP ION dac_unit
-XU30 VDD VSS ckp ckn VBN VBC D30 IOP ION dac_unit
-XU31 VDD VSS ckp ckn VBN VBC D31 IOP ION dac_unit
-
-* estimated wire loads
-CW1 IOP VSS 60f
-CW2 ION VSS 60f
-CW3 ckp VSS 40f
-CW4 ckn VSS 40f
+* source 14/9: 126 um2 at 0.33 V overdrive, about 0.25 % sigma at ss_cold; drawn as two 7 um halves
+* cascode 3.3/0.5 at about 0.15 V overdrive keeps the source's drain fixed while the switches move
+XS0 n0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC0 C0 VBC n0 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS1 n1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC1 C1 VBC n1 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS2 n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC2 C2 VBC n2 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS3 n3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC3 C3 VBC n3 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS4 n4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC4 C4 VBC n4 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS5 n5 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC5 C5 VBC n5 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS6 n6 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC6 C6 VBC n6 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS7 n7 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC7 C7 VBC n7 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS8 n8 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC8 C8 VBC n8 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS9 n9 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC9 C9 VBC n9 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS10 n10 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC10 C10 VBC n10 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS11 n11 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC11 C11 VBC n11 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS12 n12 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC12 C12 VBC n12 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS13 n13 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC13 C13 VBC n13 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS14 n14 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC14 C14 VBC n14 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS15 n15 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC15 C15 VBC n15 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS16 n16 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC16 C16 VBC n16 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS17 n17 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC17 C17 VBC n17 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS18 n18 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC18 C18 VBC n18 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS19 n19 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC19 C19 VBC n19 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS20 n20 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC20 C20 VBC n20 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS21 n21 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC21 C21 VBC n21 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS22 n22 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC22 C22 VBC n22 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS23 n23 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC23 C23 VBC n23 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS24 n24 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC24 C24 VBC n24 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS25 n25 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC25 C25 VBC n25 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS26 n26 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC26 C26 VBC n26 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS27 n27 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC27 C27 VBC n27 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS28 n28 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC28 C28 VBC n28 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS29 n29 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC29 C29 VBC n29 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS30 n30 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC30 C30 VBC n30 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+XS31 n31 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XC31 C31 VBC n31 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
 .ends dac_array

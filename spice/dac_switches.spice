@@ -1,0 +1,90 @@
+* dac_switches: per element a master-slave register, make-before-break drivers and the nmos
+* switch pair from the array's c<k> to iop/ion; the shared clock buffer
+.subckt dac_element VDD VSS CLK CLKB D C IOP ION
+
+* master, transparent while CLK is low (c2mos, inverting)
+XM1 n1 D   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM2 mn CLK n1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM3 mn CLKB n2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM4 n2 D   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM5 mp mn  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM6 mp mn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* slave, transparent while CLK is high: one cross-coupled pair gives both phases with equal delay
+XM7  s  sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM8  s  sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM9  sb s  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM10 sb s  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* write path overpowers the 0.42 um pmos of the pair
+XM11 s  mp t   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM12 sb mn t   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM13 t  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switch drivers: strong pull-up, weak pull-down, so the rising gate leads and the crossing is high
+XM14 gp s  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM15 gp s  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM16 gn sb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM17 gn sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* switches in triode at the summing-node voltage
+XMSP IOP gp C VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN ION gn C VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+
+* estimated wire to the array's cascode drain
+CW1 C VSS 10f
+.ends dac_element
+
+.subckt dac_switches VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31
++ C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
++ C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27 C28 C29 C30 C31 IOP ION
+
+* clock buffer: two stages to the latches' clock, one more for its complement
+XMB1 ck1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 ck1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB3 ckp ck1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB4 ckp ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB5 ckn ckp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB6 ckn ckp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* elements
+XU0 VDD VSS ckp ckn D0 C0 IOP ION dac_element
+XU1 VDD VSS ckp ckn D1 C1 IOP ION dac_element
+XU2 VDD VSS ckp ckn D2 C2 IOP ION dac_element
+XU3 VDD VSS ckp ckn D3 C3 IOP ION dac_element
+XU4 VDD VSS ckp ckn D4 C4 IOP ION dac_element
+XU5 VDD VSS ckp ckn D5 C5 IOP ION dac_element
+XU6 VDD VSS ckp ckn D6 C6 IOP ION dac_element
+XU7 VDD VSS ckp ckn D7 C7 IOP ION dac_element
+XU8 VDD VSS ckp ckn D8 C8 IOP ION dac_element
+XU9 VDD VSS ckp ckn D9 C9 IOP ION dac_element
+XU10 VDD VSS ckp ckn D10 C10 IOP ION dac_element
+XU11 VDD VSS ckp ckn D11 C11 IOP ION dac_element
+XU12 VDD VSS ckp ckn D12 C12 IOP ION dac_element
+XU13 VDD VSS ckp ckn D13 C13 IOP ION dac_element
+XU14 VDD VSS ckp ckn D14 C14 IOP ION dac_element
+XU15 VDD VSS ckp ckn D15 C15 IOP ION dac_element
+XU16 VDD VSS ckp ckn D16 C16 IOP ION dac_element
+XU17 VDD VSS ckp ckn D17 C17 IOP ION dac_element
+XU18 VDD VSS ckp ckn D18 C18 IOP ION dac_element
+XU19 VDD VSS ckp ckn D19 C19 IOP ION dac_element
+XU20 VDD VSS ckp ckn D20 C20 IOP ION dac_element
+XU21 VDD VSS ckp ckn D21 C21 IOP ION dac_element
+XU22 VDD VSS ckp ckn D22 C22 IOP ION dac_element
+XU23 VDD VSS ckp ckn D23 C23 IOP ION dac_element
+XU24 VDD VSS ckp ckn D24 C24 IOP ION dac_element
+XU25 VDD VSS ckp ckn D25 C25 IOP ION dac_element
+XU26 VDD VSS ckp ckn D26 C26 IOP ION dac_element
+XU27 VDD VSS ckp ckn D27 C27 IOP ION dac_element
+XU28 VDD VSS ckp ckn D28 C28 IOP ION dac_element
+XU29 VDD VSS ckp ckn D29 C29 IOP ION dac_element
+XU30 VDD VSS ckp ckn D30 C30 IOP ION dac_element
+XU31 VDD VSS ckp ckn D31 C31 IOP ION dac_element
+
+* estimated wire loads
+CW1 IOP VSS 60f
+CW2 ION VSS 60f
+CW3 ckp VSS 40f
+CW4 ckn VSS 40f
+.ends dac_switches
