@@ -6,9 +6,9 @@ TONE_HOLD = 181
 TONE_CYCLES = 1237
 CAL_CYCLES = 220
 
-.PHONY: all patterns logic test main trim-edges clean
+.PHONY: all patterns logic layout test main trim-edges clean
 
-all: patterns logic
+all: patterns logic layout
 
 patterns: $(PATTERNS)/static.inc $(PATTERNS)/onehot.inc $(PATTERNS)/midscale.inc $(PATTERNS)/tone.inc \
   $(PATTERNS)/skew.inc
@@ -54,3 +54,5 @@ main: all
 trim-edges: all
 	signoff sim signoff/houvex.toml calpath --corner ff_hot --samples 0 \
 	  --at offset_mv=10.5,-10.5 --at cmp_offset_mv=3,-3 --out build/trim-edges
+
+include mk/layout.mk

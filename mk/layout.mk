@@ -1,0 +1,2 @@
+# the drawn array: its layout script, built into build/gds
+layout:
