@@ -1,4 +1,3 @@
-PYTHON ?= python3
 PATTERNS = build/patterns
 RELEASE_CYCLE = 40
 DONE_CYCLE = 179
@@ -6,30 +5,32 @@ TONE_HOLD = 181
 TONE_CYCLES = 1237
 CAL_CYCLES = 220
 
+include mk/setup.mk
+
 .PHONY: all patterns logic layout test main trim-edges clean
 
-all: patterns logic layout
+all: tools patterns logic layout
 
 patterns: $(PATTERNS)/static.inc $(PATTERNS)/onehot.inc $(PATTERNS)/midscale.inc $(PATTERNS)/tone.inc \
   $(PATTERNS)/skew.inc
 
-$(PATTERNS)/static.inc: python/houvex/patterns.py python/houvex/dwa.py
+$(PATTERNS)/static.inc: python/houvex/patterns.py python/houvex/dwa.py | $(VENV_DONE)
 	mkdir -p $(PATTERNS)
 	PYTHONPATH=python $(PYTHON) -m houvex.patterns static --settle 20 --out $@
 
-$(PATTERNS)/onehot.inc: python/houvex/patterns.py python/houvex/dwa.py
+$(PATTERNS)/onehot.inc: python/houvex/patterns.py python/houvex/dwa.py | $(VENV_DONE)
 	mkdir -p $(PATTERNS)
 	PYTHONPATH=python $(PYTHON) -m houvex.patterns onehot --settle 20 --out $@
 
-$(PATTERNS)/midscale.inc: python/houvex/patterns.py python/houvex/dwa.py
+$(PATTERNS)/midscale.inc: python/houvex/patterns.py python/houvex/dwa.py | $(VENV_DONE)
 	mkdir -p $(PATTERNS)
 	PYTHONPATH=python $(PYTHON) -m houvex.patterns midscale --cycles $(CAL_CYCLES) --out $@
 
-$(PATTERNS)/tone.inc: python/houvex/patterns.py python/houvex/dwa.py python/houvex/modulator.py
+$(PATTERNS)/tone.inc: python/houvex/patterns.py python/houvex/dwa.py python/houvex/modulator.py | $(VENV_DONE)
 	mkdir -p $(PATTERNS)
 	PYTHONPATH=python $(PYTHON) -m houvex.patterns tone --hold $(TONE_HOLD) --cycles $(TONE_CYCLES) --out $@
 
-$(PATTERNS)/skew.inc: python/houvex/patterns.py python/houvex/dwa.py
+$(PATTERNS)/skew.inc: python/houvex/patterns.py python/houvex/dwa.py | $(VENV_DONE)
 	mkdir -p $(PATTERNS)
 	PYTHONPATH=python $(PYTHON) -m houvex.patterns midscale --cycles 8 --skew 20000 --out $@
 
@@ -56,3 +57,4 @@ trim-edges: all
 	  --at offset_mv=10.5,-10.5 --at cmp_offset_mv=3,-3 --out build/trim-edges
 
 include mk/layout.mk
+include mk/crossings.mk

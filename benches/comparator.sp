@@ -45,7 +45,7 @@ let noise_mv = 0
 let supply_ua = 0
 alter @vstb[pwl] = [ 0 0 5n 0 5.2n $&high 20n $&high ]
 
-* trip point by bisection, one strobe a step
+* trip point by bisection, one strobe a step, to 10 uV
 let pass = 0
 while pass lt 2
   setplot const
@@ -53,7 +53,7 @@ while pass lt 2
   let high_mv = 10
   let step = 0
   let above = 0
-  while step lt 16
+  while step lt 11
     setplot const
     let mid = (low_mv + high_mv) / 2
     let mid_v = mid / 1000
