@@ -17,9 +17,11 @@ vbn gn vgn dc 0 ac 0
 ibp 0 gp dc 0 ac 0
 ibn 0 gn dc 0 ac 0
 
-* its load: bias, array at a static code, trim dac at zero, the comparator's bias diode
+* its load: bias, array at a static code, trim dac at zero, the comparator with swap and strobe low
+* ibota is read as the current into the amplifier's bias input
 iref vdd iref 20u
-xbias vdd 0 iref vbn vbc ibota ibtrim ibcmp bias_mirror
+xbias vdd 0 iref vbn vbc ibo ibtrim ibcmp bias_mirror
+vibota ibo ibota dc 0
 xarray 0 vbn vbc c0_1 c1_1 c2_1 c3_1 c4_1 c5_1 c6_1 c7_1 c8_1 c9_1 c10_1 c11_1 c12_1 c13_1 c14_1 c15_1
 + c16_1 c17_1 c18_1 c19_1 c20_1 c21_1 c22_1 c23_1 c24_1 c25_1 c26_1 c27_1 c28_1 c29_1 c30_1 c31_1 dac_array
 xswitches vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -27,8 +29,8 @@ xswitches vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + c0_1 c1_1 c2_1 c3_1 c4_1 c5_1 c6_1 c7_1 c8_1 c9_1 c10_1 c11_1 c12_1 c13_1 c14_1 c15_1
 + c16_1 c17_1 c18_1 c19_1 c20_1 c21_1 c22_1 c23_1 c24_1 c25_1 c26_1 c27_1 c28_1 c29_1 c30_1 c31_1 xp xn dac_switches
 xtrim vdd 0 ibtrim tlo tlo tlo tlo tlo thi vgp vgn trim_dac
-xmcmp ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* wire loads between the blocks as in the top cell; 10k across, 2 pF and the comparator's 20 fF
+xcmp vdd 0 outp outn lo lo ibcmp cmp comparator
+* wire loads between the blocks as in the top cell; 10k across and 2 pF
 cwxp xp 0 80f
 cwxn xn 0 80f
 cwvgp vgp 0 30f
@@ -37,8 +39,9 @@ cwibota ibota 0 20f
 cwoutp outp 0 50f
 cwoutn outn 0 50f
 rout outp outn 10k
-cop outp 0 2.02p
-con outn 0 2.02p
+cop outp 0 2p
+con outn 0 2p
+cwcmp cmp 0 5f
 * noise input, silent in the ac runs
 iin xp 0 dc 0 ac 0
 
@@ -58,7 +61,7 @@ xswitches2 vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + c0_2 c1_2 c2_2 c3_2 c4_2 c5_2 c6_2 c7_2 c8_2 c9_2 c10_2 c11_2 c12_2 c13_2 c14_2 c15_2
 + c16_2 c17_2 c18_2 c19_2 c20_2 c21_2 c22_2 c23_2 c24_2 c25_2 c26_2 c27_2 c28_2 c29_2 c30_2 c31_2 xp2 xn2 dac_switches
 xtrim2 vdd 0 ibtrim2 tlo tlo tlo tlo tlo thi vgp2 vgn2 trim_dac
-xmcmp2 ibcmp2 ibcmp2 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcmp2 vdd 0 outp2 outn2 lo lo ibcmp2 cmp2 comparator
 cwxp2 xp2 0 80f
 cwxn2 xn2 0 80f
 cwvgp2 vgp2 0 30f
@@ -67,10 +70,11 @@ cwibota2 ibota2 0 20f
 cwoutp2 outp2 0 50f
 cwoutn2 outn2 0 50f
 rout2 outp2 outn2 10k
-cop2 outp2 0 2.02p
-con2 outn2 0 2.02p
+cop2 outp2 0 2p
+con2 outn2 0 2p
+cwcmp2 cmp2 0 5f
 
-* data lines and trim code 32 through 50 ohm, clock held low
+* data lines, trim code 32, swap and strobe through 50 ohm, clock held low
 vd0 ds0 0 {dk(0)}
 vd1 ds1 0 {dk(1)}
 vd2 ds2 0 {dk(2)}
@@ -141,6 +145,8 @@ vtlo tlos 0 0
 rtlo tlos tlo 50
 vthi this 0 {vdd}
 rthi this thi 50
+vlo los 0 0
+rlo los lo 50
 
 * the master follows its data line while the clock is low; the slave holds whatever state the
 * operating point starts it in, so each is started in its element's state: s low steers to iop
@@ -177,15 +183,16 @@ rthi this thi 50
 .nodeset v(xswitches.xu30.s)={vdd-dk(30)} v(xswitches.xu30.sb)={dk(30)} v(xswitches2.xu30.s)={vdd-dk(30)} v(xswitches2.xu30.sb)={dk(30)}
 .nodeset v(xswitches.xu31.s)={vdd-dk(31)} v(xswitches.xu31.sb)={dk(31)} v(xswitches2.xu31.s)={vdd-dk(31)} v(xswitches2.xu31.sb)={dk(31)}
 
-* starting points for the filter, the ota and the bias, so that newton converges directly at
-* every corner; the control section sets them again from the first op
+* starting points for the filter, the ota, the bias and the comparators' set-reset latches, so that
+* newton converges directly at every corner and code; the control section sets them again from
+* each code's first op
 .param n_xp={vdd/2} n_xn={vdd/2} n_vgp={vdd/2} n_vgn={vdd/2}
 .param n_gp={vdd/2} n_gn={vdd/2} n_outp={vdd/2+(code-16)*15.625m} n_outn={vdd/2-(code-16)*15.625m}
 .param n_xp2={vdd/2} n_xn2={vdd/2} n_vgp2={vdd/2} n_vgn2={vdd/2}
 .param n_cmf={vdd/2} n_cmr={vdd/2} n_outp2={vdd/2+(code-16)*15.625m} n_outn2={vdd/2-(code-16)*15.625m}
 .param na_o1p={vdd-0.7} nb_o1p={vdd-0.7} na_o1n={vdd-0.7} nb_o1n={vdd-0.7} na_cmc={vdd-1} nb_cmc={vdd-1} na_tail=0.24 nb_tail=0.24
 .param na_d1p=0.52 nb_d1p=0.52 na_d1n=0.52 nb_d1n=0.52 na_su=0 nb_su=0
-.param nc_npr=0.35 nd_npr=0.35
+.param nc_npr={vdd-0.85} nd_npr={vdd-0.85}
 .nodeset v(xp)={n_xp} v(xn)={n_xn} v(vgp)={n_vgp} v(vgn)={n_vgn}
 .nodeset v(gp)={n_gp} v(gn)={n_gn} v(outp)={n_outp} v(outn)={n_outn}
 .nodeset v(xp2)={n_xp2} v(xn2)={n_xn2} v(vgp2)={n_vgp2} v(vgn2)={n_vgn2}
@@ -195,127 +202,190 @@ rthi this thi 50
 .nodeset v(xcore2.o1p)={nb_o1p} v(xcore2.o1n)={nb_o1n} v(xcore2.cmc)={nb_cmc} v(xcore2.tail)={nb_tail}
 .nodeset v(xcore2.d1p)={nb_d1p} v(xcore2.d1n)={nb_d1n} v(xcore2.su)={nb_su}
 .nodeset v(xbias.npr)={nc_npr} v(xbias2.npr)={nd_npr}
+.nodeset v(iref)=0.85 v(vbn)=0.85 v(vbc)=1.3 v(iref2)=0.85 v(vbn2)=0.85 v(vbc2)=1.3
+.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp2.q)=0 v(xcmp2.qb)={vdd}
+* the comparator's preamplifier loads: one side takes the whole tail at the end codes
+.param ncmp_pa={code<16 ? 0.2 : code>16 ? vdd : vdd-0.75} ncmp_pb={code>16 ? 0.2 : code<16 ? vdd : vdd-0.75}
+.nodeset v(xcmp.pa)={ncmp_pa} v(xcmp.pb)={ncmp_pb} v(xcmp2.pa)={ncmp_pa} v(xcmp2.pb)={ncmp_pb}
 
 .control
 * gmin and source stepping pull every latch to its metastable point: if newton fails, fall back
 * to a transient op from its last iterate instead
 optran 1 0 0 0.4u 20u 0
 
-* first op, then the starting points from its solution, so that every later op converges directly
-op
-foreach n xp xn vgp vgn gp gn outp outn xp2 xn2 vgp2 vgn2 cmf cmr outp2 outn2
-  let vn = v($n)
-  alterparam n_$n = $&vn
+* codes 1, 16 and 31: the low-side output pmos carries the least at the end codes
+setplot const
+let pm_worst = 360
+let cm_pm_worst = 360
+let pass = 0
+let vsup = 0
+foreach c 16 1 31
+  alterparam code = $c
+  * after the first code, the starting points return to their defaults for this code
+  setplot const
+  if pass gt 0
+    let vh = vsup / 2
+    let vo = 15.625m * ($c - 16)
+    foreach n xp xn vgp vgn gp gn xp2 xn2 vgp2 vgn2 cmf cmr
+      alterparam n_$n = $&vh
+    end
+    let vn = vh + vo
+    alterparam n_outp = $&vn
+    alterparam n_outp2 = $&vn
+    let vn = vh - vo
+    alterparam n_outn = $&vn
+    alterparam n_outn2 = $&vn
+    let vn = vsup - 0.7
+    foreach n na_o1p nb_o1p na_o1n nb_o1n
+      alterparam $n = $&vn
+    end
+    let vn = vsup - 1
+    alterparam na_cmc = $&vn
+    alterparam nb_cmc = $&vn
+    let vn = vsup - 0.85
+    alterparam nc_npr = $&vn
+    alterparam nd_npr = $&vn
+    alterparam na_tail = 0.24
+    alterparam nb_tail = 0.24
+    foreach n na_d1p nb_d1p na_d1n nb_d1n
+      alterparam $n = 0.52
+    end
+    alterparam na_su = 0
+    alterparam nb_su = 0
+  end
+  let const.pass = const.pass + 1
+  reset
+
+  * first op, then the starting points from its solution, so that every later op converges directly
+  op
+  let const.vsup = v(vdd)
+  foreach n xp xn vgp vgn gp gn outp outn xp2 xn2 vgp2 vgn2 cmf cmr outp2 outn2
+    let vn = v($n)
+    alterparam n_$n = $&vn
+  end
+  foreach n o1p o1n cmc tail d1p d1n su
+    let vn = v(xamp.xcore.$n)
+    alterparam na_$n = $&vn
+    let vn = v(xcore2.$n)
+    alterparam nb_$n = $&vn
+  end
+  let vn = v(xbias.npr)
+  alterparam nc_npr = $&vn
+  let vn = v(xbias2.npr)
+  alterparam nd_npr = $&vn
+  reset
+  op
+
+  * the code the latches hold: s low steers to iop, s near mid-supply is metastable
+  let lo = v(vdd) / 4
+  let hi = 3 * v(vdd) / 4
+  let data_code = 0
+  let array_code = 0
+  let cm_array_code = 0
+  let unlatched = 0
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let data_code = data_code + (v(d$k) gt 2 * lo)
+  end
+  foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
+    let array_code = array_code + (v(xswitches.$n) lt lo)
+    let cm_array_code = cm_array_code + (v(xswitches2.$n) lt lo)
+    let unlatched = unlatched + (v(xswitches.$n) ge lo) * (v(xswitches.$n) le hi)
+    let unlatched = unlatched + (v(xswitches2.$n) ge lo) * (v(xswitches2.$n) le hi)
+  end
+  if unlatched gt 0
+    echo "Error: $&unlatched latches of the array lost their state in the operating point at code $c"
+  end
+  if (array_code ne $c) or (data_code ne $c) or (cm_array_code ne $c)
+    echo "Error: data code $&data_code, the arrays hold $&array_code and $&cm_array_code, not $c"
+  end
+
+  * the level the code sets, about (2 code - 32) 15.625 mV; at mid-scale it is the offset
+  let dc_out_mv = 1e3 * (v(outp) - v(outn))
+  let out_cm_v = (v(outp) + v(outn)) / 2
+  let x_cm_v = (v(xp) + v(xn)) / 2
+  echo "array_code_c$c = $&array_code"
+  echo "dc_out_mv_c$c = $&dc_out_mv"
+  echo "out_cm_v_c$c = $&out_cm_v"
+  echo "x_cm_v_c$c = $&x_cm_v"
+  if $c eq 16
+    let out_offset_mv = dc_out_mv
+    let ota_offset_mv = 1e3 * (v(gp) - v(gn))
+    let ibota_ua = 1e6 * i(vibota)
+    echo "out_offset_mv = $&out_offset_mv"
+    echo "ota_offset_mv = $&ota_offset_mv"
+    echo "ibota_ua = $&ibota_ua"
+  end
+
+  * voltage injection
+  alter @vbp[acmag] = 0.5
+  alter @vbn[acmag] = 0.5
+  alter @vbn[acphase] = 180
+  alter @vbc[acmag] = 1
+  ac dec 40 10 2g
+  set acv = $curplot
+  let tv = -(v(vgp) - v(vgn)) / (v(gp) - v(gn))
+  let tvc = -v(cmr) / v(cmf)
+  let gain = (v(outp) - v(outn)) / (v(gn) - v(gp))
+
+  * current injection
+  alter @vbp[acmag] = 0
+  alter @vbn[acmag] = 0
+  alter @vbc[acmag] = 0
+  alter @ibp[acmag] = 0.5
+  alter @ibn[acmag] = 0.5
+  alter @ibn[acphase] = 180
+  alter @ibc[acmag] = 1
+  ac dec 40 10 2g
+  let idm = i(vbp) - i(vbn)
+  let ti = idm / (1 - idm)
+  let tic = i(vbc) / (1 - i(vbc))
+
+  let t = ({$acv}.tv * ti - 1) / ({$acv}.tv + ti + 2)
+  let tc = ({$acv}.tvc * tic - 1) / ({$acv}.tvc + tic + 2)
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  let tcdb = db(tc)
+  let tcph = 180 / pi * cph(tc)
+  let adb = db({$acv}.gain)
+  let amag = mag({$acv}.gain)
+
+  meas ac ugf_c$c when tdb = 0 fall = 1
+  meas ac phase_at_ugf_c$c find tph at = ugf_c$c
+  meas ac cm_ugf_c$c when tcdb = 0 fall = 1
+  meas ac cm_phase_at_ugf_c$c find tcph at = cm_ugf_c$c
+  meas ac dc_gain_db_c$c find adb at = 10
+  meas ac loop_gain_db_c$c find tdb at = 10
+  meas ac cm_loop_gain_db_c$c find tcdb at = 10
+  meas ac gain_1meg_c$c find amag at = 1e6
+
+  let pm_deg = 180 + phase_at_ugf_c$c
+  let cm_pm_deg = 180 + cm_phase_at_ugf_c$c
+  let ugf_mhz = ugf_c$c / 1e6
+  let cm_ugf_mhz = cm_ugf_c$c / 1e6
+  let gbw_mhz = gain_1meg_c$c
+  echo "pm_deg_c$c = $&pm_deg"
+  echo "cm_pm_deg_c$c = $&cm_pm_deg"
+  echo "ugf_mhz_c$c = $&ugf_mhz"
+  echo "cm_ugf_mhz_c$c = $&cm_ugf_mhz"
+  echo "gbw_mhz_c$c = $&gbw_mhz"
+  let const.pm_worst = min(const.pm_worst, pm_deg)
+  let const.cm_pm_worst = min(const.cm_pm_worst, cm_pm_deg)
+
+  * output noise in the band, differential, with the array, bias and trim dac making theirs
+  alter @ibp[acmag] = 0
+  alter @ibn[acmag] = 0
+  alter @ibc[acmag] = 0
+  alter @iin[acmag] = 1
+  noise v(outp, outn) iin dec 20 1k 2.5meg
+  let noise_uv = 1e6 * onoise_total
+  echo "noise_uv_c$c = $&noise_uv"
 end
-foreach n o1p o1n cmc tail d1p d1n su
-  let vn = v(xamp.xcore.$n)
-  alterparam na_$n = $&vn
-  let vn = v(xcore2.$n)
-  alterparam nb_$n = $&vn
-end
-let vn = v(xbias.npr)
-alterparam nc_npr = $&vn
-let vn = v(xbias2.npr)
-alterparam nd_npr = $&vn
-reset
-op
 
-* the code the latches hold: s low steers to iop, s near mid-supply is metastable
-let lo = v(vdd) / 4
-let hi = 3 * v(vdd) / 4
-let data_code = 0
-let array_code = 0
-let cm_array_code = 0
-let unlatched = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let data_code = data_code + (v(d$k) gt 2 * lo)
-end
-foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
-  let array_code = array_code + (v(xswitches.$n) lt lo)
-  let cm_array_code = cm_array_code + (v(xswitches2.$n) lt lo)
-  let unlatched = unlatched + (v(xswitches.$n) ge lo) * (v(xswitches.$n) le hi)
-  let unlatched = unlatched + (v(xswitches2.$n) ge lo) * (v(xswitches2.$n) le hi)
-end
-if unlatched gt 0
-  echo "Error: $&unlatched latches of the array lost their state in the operating point"
-end
-if (array_code ne data_code) or (cm_array_code ne data_code)
-  echo "Error: the arrays hold codes $&array_code and $&cm_array_code, not $&data_code"
-end
-
-* the level the code sets, about (2 code - 32) 15.625 mV; at mid-scale it is the offset
-let dc_out_mv = 1e3 * (v(outp) - v(outn))
-let out_offset_mv = dc_out_mv
-let ota_offset_mv = 1e3 * (v(gp) - v(gn))
-let out_cm_v = (v(outp) + v(outn)) / 2
-let x_cm_v = (v(xp) + v(xn)) / 2
-echo "array_code = $&array_code"
-echo "dc_out_mv = $&dc_out_mv"
-echo "out_offset_mv = $&out_offset_mv"
-echo "ota_offset_mv = $&ota_offset_mv"
-echo "out_cm_v = $&out_cm_v"
-echo "x_cm_v = $&x_cm_v"
-
-* voltage injection
-alter @vbp[acmag] = 0.5
-alter @vbn[acmag] = 0.5
-alter @vbn[acphase] = 180
-alter @vbc[acmag] = 1
-ac dec 40 10 2g
-set acv = $curplot
-let tv = -(v(vgp) - v(vgn)) / (v(gp) - v(gn))
-let tvc = -v(cmr) / v(cmf)
-let gain = (v(outp) - v(outn)) / (v(gn) - v(gp))
-
-* current injection
-alter @vbp[acmag] = 0
-alter @vbn[acmag] = 0
-alter @vbc[acmag] = 0
-alter @ibp[acmag] = 0.5
-alter @ibn[acmag] = 0.5
-alter @ibn[acphase] = 180
-alter @ibc[acmag] = 1
-ac dec 40 10 2g
-let idm = i(vbp) - i(vbn)
-let ti = idm / (1 - idm)
-let tic = i(vbc) / (1 - i(vbc))
-
-let t = ({$acv}.tv * ti - 1) / ({$acv}.tv + ti + 2)
-let tc = ({$acv}.tvc * tic - 1) / ({$acv}.tvc + tic + 2)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-let tcdb = db(tc)
-let tcph = 180 / pi * cph(tc)
-let adb = db({$acv}.gain)
-let amag = mag({$acv}.gain)
-
-meas ac ugf when tdb = 0 fall = 1
-meas ac phase_at_ugf find tph at = ugf
-meas ac cm_ugf when tcdb = 0 fall = 1
-meas ac cm_phase_at_ugf find tcph at = cm_ugf
-meas ac dc_gain_db find adb at = 10
-meas ac loop_gain_db find tdb at = 10
-meas ac cm_loop_gain_db find tcdb at = 10
-meas ac gain_1meg find amag at = 1e6
-
-let pm_deg = 180 + phase_at_ugf
-let cm_pm_deg = 180 + cm_phase_at_ugf
-let ugf_mhz = ugf / 1e6
-let cm_ugf_mhz = cm_ugf / 1e6
-let gbw_mhz = gain_1meg
+* the worst of the three codes
+setplot const
+let pm_deg = pm_worst
+let cm_pm_deg = cm_pm_worst
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "cm_ugf_mhz = $&cm_ugf_mhz"
-echo "gbw_mhz = $&gbw_mhz"
-
-* output noise in the band, differential, with the array, bias and trim dac making theirs
-alter @ibp[acmag] = 0
-alter @ibn[acmag] = 0
-alter @ibc[acmag] = 0
-alter @iin[acmag] = 1
-noise v(outp, outn) iin dec 20 1k 2.5meg
-let noise_uv = 1e6 * onoise_total
-echo "noise_uv = $&noise_uv"
 .endc
 .end

@@ -1,55 +1,168 @@
-houvex filter start-up from the low state and from a slow supply ramp
-.include $ROOT/spice/lpf.spice
+houvex filter start-up from the low state and from a slow supply ramp, with the whole circuit as its load
+.include $ROOT/spice/houvex.spice
+
+* two copies of the whole circuit, array at mid-scale (data lines 0 to 15 high), clock held low,
+* trim code 32, swap and strobe low; every line through 50 ohm from a steady level or the ramp
 
 * copy a: supply up, held in the low state until 2 us
 * switches hold the outputs at vss and the first-stage outputs at vdd through the operating point,
-* so every bias node starts settled, then let go
+* so every bias node starts settled, then let go; ideal switches as a fixture of the bench only
 vsupa vdda 0 {vdd}
-ibiasa vdda iba 20u
-xa vdda 0 xpa xna vgpa vgna outpa outna iba lpf
+* the reference current, 20 uA up to its compliance at its own supply
+biref1 vdda iba i = 20u * (1 - exp(-max(v(vdda) - v(iba), 0) / 50m))
 vhold hold 0 pwl(0 1 2u 1 2.01u 0)
 sha1 outpa 0 hold 0 clamp
 sha2 outna 0 hold 0 clamp
-sha3 xa.xamp.xcore.o1p vdda hold 0 clamp
-sha4 xa.xamp.xcore.o1n vdda hold 0 clamp
+sha3 xa.xfilter.xamp.xcore.o1p vdda hold 0 clamp
+sha4 xa.xfilter.xamp.xcore.o1n vdda hold 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e12
+xa vdda 0 cka iba da0 da1 da2 da3 da4 da5 da6 da7 da8 da9 da10 da11 da12 da13 da14 da15 da16 da17 da18 da19 da20 da21 da22 da23 da24 da25 da26 da27 da28 da29 da30 da31
++ ta0 ta1 ta2 ta3 ta4 ta5 loa loa cmpa outpa outna houvex
+rda0 hia da0 50
+rda1 hia da1 50
+rda2 hia da2 50
+rda3 hia da3 50
+rda4 hia da4 50
+rda5 hia da5 50
+rda6 hia da6 50
+rda7 hia da7 50
+rda8 hia da8 50
+rda9 hia da9 50
+rda10 hia da10 50
+rda11 hia da11 50
+rda12 hia da12 50
+rda13 hia da13 50
+rda14 hia da14 50
+rda15 hia da15 50
+rda16 zero da16 50
+rda17 zero da17 50
+rda18 zero da18 50
+rda19 zero da19 50
+rda20 zero da20 50
+rda21 zero da21 50
+rda22 zero da22 50
+rda23 zero da23 50
+rda24 zero da24 50
+rda25 zero da25 50
+rda26 zero da26 50
+rda27 zero da27 50
+rda28 zero da28 50
+rda29 zero da29 50
+rda30 zero da30 50
+rda31 zero da31 50
+rta0 zero ta0 50
+rta1 zero ta1 50
+rta2 zero ta2 50
+rta3 zero ta3 50
+rta4 zero ta4 50
+rta5 hia ta5 50
+rcka zero cka 50
+rloa zero loa 50
+vhia hia 0 {vdd}
+vzero zero 0 0
 
-* copy b: supply ramps from 0 in 1 ms, every node starts at 0
+* copy b: supply ramps from 0 in 1 ms, every node starts at 0, the high lines ramp with it
 * the ramp is slow enough that nothing escapes the low state through the miller capacitors
 vsupb vddb 0 pwl(0 0 1m {vdd})
-ibiasb vddb ibb 20u
-xb vddb 0 xpb xnb vgpb vgnb outpb outnb ibb lpf
+vhib hib 0 pwl(0 0 1m {vdd})
+biref2 vddb ibb i = 20u * (1 - exp(-max(v(vddb) - v(ibb), 0) / 50m))
+xb vddb 0 ckb ibb db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17 db18 db19 db20 db21 db22 db23 db24 db25 db26 db27 db28 db29 db30 db31
++ tb0 tb1 tb2 tb3 tb4 tb5 lob lob cmpb outpb outnb houvex
+rdb0 hib db0 50
+rdb1 hib db1 50
+rdb2 hib db2 50
+rdb3 hib db3 50
+rdb4 hib db4 50
+rdb5 hib db5 50
+rdb6 hib db6 50
+rdb7 hib db7 50
+rdb8 hib db8 50
+rdb9 hib db9 50
+rdb10 hib db10 50
+rdb11 hib db11 50
+rdb12 hib db12 50
+rdb13 hib db13 50
+rdb14 hib db14 50
+rdb15 hib db15 50
+rdb16 zero db16 50
+rdb17 zero db17 50
+rdb18 zero db18 50
+rdb19 zero db19 50
+rdb20 zero db20 50
+rdb21 zero db21 50
+rdb22 zero db22 50
+rdb23 zero db23 50
+rdb24 zero db24 50
+rdb25 zero db25 50
+rdb26 zero db26 50
+rdb27 zero db27 50
+rdb28 zero db28 50
+rdb29 zero db29 50
+rdb30 zero db30 50
+rdb31 zero db31 50
+rtb0 zero tb0 50
+rtb1 zero tb1 50
+rtb2 zero tb2 50
+rtb3 zero tb3 50
+rtb4 zero tb4 50
+rtb5 hib tb5 50
+rckb zero ckb 50
+rlob zero lob 50
 
-* array at mid-scale as nmos sinks, which lose their current as x falls; trim dac as small sinks
-irefa vdda nra 20u
-xmra nra nra 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpa xpa nra 0 0 sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmna xna nra 0 0 sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmtpa vgpa nra 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtna vgna nra 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cxpa xpa 0 0.6p
-cxna xna 0 0.6p
-irefb vddb nrb 20u
-xmrb nrb nrb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpb xpb nrb 0 0 sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmnb xnb nrb 0 0 sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmtpb vgpb nrb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtnb vgnb nrb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cxpb xpb 0 0.6p
-cxnb xnb 0 0.6p
-
-* output loads: 10k across, 2 pF and the comparator's 20 fF on each side
+* output loads: 10k across and 2 pF on each side, the upconverter's input
 routa outpa outna 10k
-copa outpa 0 2.02p
-cona outna 0 2.02p
+copa outpa 0 2p
+cona outna 0 2p
 routb outpb outnb 10k
-copb outpb 0 2.02p
-conb outnb 0 2.02p
+copb outpb 0 2p
+conb outnb 0 2p
+
+* copy a's latches start in their elements' state (s low steers to iop), as in the loop bench,
+* and its comparator's set-reset latch in one state
+.nodeset v(xa.xswitches.xu0.s)=0 v(xa.xswitches.xu0.sb)={vdd}
+.nodeset v(xa.xswitches.xu1.s)=0 v(xa.xswitches.xu1.sb)={vdd}
+.nodeset v(xa.xswitches.xu2.s)=0 v(xa.xswitches.xu2.sb)={vdd}
+.nodeset v(xa.xswitches.xu3.s)=0 v(xa.xswitches.xu3.sb)={vdd}
+.nodeset v(xa.xswitches.xu4.s)=0 v(xa.xswitches.xu4.sb)={vdd}
+.nodeset v(xa.xswitches.xu5.s)=0 v(xa.xswitches.xu5.sb)={vdd}
+.nodeset v(xa.xswitches.xu6.s)=0 v(xa.xswitches.xu6.sb)={vdd}
+.nodeset v(xa.xswitches.xu7.s)=0 v(xa.xswitches.xu7.sb)={vdd}
+.nodeset v(xa.xswitches.xu8.s)=0 v(xa.xswitches.xu8.sb)={vdd}
+.nodeset v(xa.xswitches.xu9.s)=0 v(xa.xswitches.xu9.sb)={vdd}
+.nodeset v(xa.xswitches.xu10.s)=0 v(xa.xswitches.xu10.sb)={vdd}
+.nodeset v(xa.xswitches.xu11.s)=0 v(xa.xswitches.xu11.sb)={vdd}
+.nodeset v(xa.xswitches.xu12.s)=0 v(xa.xswitches.xu12.sb)={vdd}
+.nodeset v(xa.xswitches.xu13.s)=0 v(xa.xswitches.xu13.sb)={vdd}
+.nodeset v(xa.xswitches.xu14.s)=0 v(xa.xswitches.xu14.sb)={vdd}
+.nodeset v(xa.xswitches.xu15.s)=0 v(xa.xswitches.xu15.sb)={vdd}
+.nodeset v(xa.xswitches.xu16.s)={vdd} v(xa.xswitches.xu16.sb)=0
+.nodeset v(xa.xswitches.xu17.s)={vdd} v(xa.xswitches.xu17.sb)=0
+.nodeset v(xa.xswitches.xu18.s)={vdd} v(xa.xswitches.xu18.sb)=0
+.nodeset v(xa.xswitches.xu19.s)={vdd} v(xa.xswitches.xu19.sb)=0
+.nodeset v(xa.xswitches.xu20.s)={vdd} v(xa.xswitches.xu20.sb)=0
+.nodeset v(xa.xswitches.xu21.s)={vdd} v(xa.xswitches.xu21.sb)=0
+.nodeset v(xa.xswitches.xu22.s)={vdd} v(xa.xswitches.xu22.sb)=0
+.nodeset v(xa.xswitches.xu23.s)={vdd} v(xa.xswitches.xu23.sb)=0
+.nodeset v(xa.xswitches.xu24.s)={vdd} v(xa.xswitches.xu24.sb)=0
+.nodeset v(xa.xswitches.xu25.s)={vdd} v(xa.xswitches.xu25.sb)=0
+.nodeset v(xa.xswitches.xu26.s)={vdd} v(xa.xswitches.xu26.sb)=0
+.nodeset v(xa.xswitches.xu27.s)={vdd} v(xa.xswitches.xu27.sb)=0
+.nodeset v(xa.xswitches.xu28.s)={vdd} v(xa.xswitches.xu28.sb)=0
+.nodeset v(xa.xswitches.xu29.s)={vdd} v(xa.xswitches.xu29.sb)=0
+.nodeset v(xa.xswitches.xu30.s)={vdd} v(xa.xswitches.xu30.sb)=0
+.nodeset v(xa.xswitches.xu31.s)={vdd} v(xa.xswitches.xu31.sb)=0
+.nodeset v(xa.xcmp.q)=0 v(xa.xcmp.qb)={vdd}
 
 .tran 0.1u 1.1m 0 1u
 
 .control
-save outpa outna outpb outnb
+* gmin and source stepping pull copy a's latches to their metastable point: if newton fails,
+* fall back to a transient op from its last iterate instead
+optran 1 0 0 0.4u 20u 0
+save outpa outna outpb outnb vdda
+foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
+  save xa.xswitches.$n xb.xswitches.$n
+end
 run
 let cma = (v(outpa) + v(outna)) / 2
 let cmb = (v(outpb) + v(outnb)) / 2
@@ -61,9 +174,30 @@ meas tran ramp_out_cm_v find cmb at = 1.1m
 meas tran held_out_diff find dma at = 1.1m
 meas tran ramp_out_diff find dmb at = 1.1m
 
-* the worse copy
+* the codes the latches hold at the end: copy a's must still be its data's; copy b's come
+* from the ramp, since no clock edge loads them
+let last = length(time) - 1
+let vs = v(vdda)
+let lo = vs[last] / 4
+let code_a = 0
+let code_b = 0
+let unlatched = 0
+foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
+  let sa = v(xa.xswitches.$n)
+  let sb = v(xb.xswitches.$n)
+  let code_a = code_a + (sa[last] lt lo)
+  let code_b = code_b + (sb[last] lt lo)
+  let unlatched = unlatched + (sa[last] ge lo) * (sa[last] le 3 * lo)
+  let unlatched = unlatched + (sb[last] ge lo) * (sb[last] le 3 * lo)
+end
+if (code_a ne 16) or (unlatched gt 0)
+  echo "Error: copy a's array holds code $&code_a, $&unlatched latches unresolved"
+end
+echo "ramp_array_code = $&code_b"
+
+* the worse copy; the level only from copy a, whose code is known
 let out_cm_v = min(held_out_cm_v, ramp_out_cm_v)
-let out_diff_mv = 1e3 * max(abs(held_out_diff), abs(ramp_out_diff))
+let out_diff_mv = 1e3 * abs(held_out_diff)
 echo "out_cm_v = $&out_cm_v"
 echo "out_diff_mv = $&out_diff_mv"
 .endc

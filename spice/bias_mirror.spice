@@ -4,7 +4,9 @@
 
 * reference branch, a replica of one unit cell
 * gate from the top of the stack, so the replica source sits at the unit's drain voltage
-XMR  nrs  IREF VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* two 7 um halves as the drawn units have: two halves carry about 1 % less than one 14 um device
+XMRA nrs IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMRB nrs IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMRC IREF VBC  nrs VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
 
 * vbn low-pass: the diode's 7 kohm and 1 kohm more into 5 pF plus the array's 34 pF of gates,
@@ -12,16 +14,24 @@ XMRC IREF VBC  nrs VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.
 XRF IREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=1
 XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* cascode bias: 5 uA into a narrow long diode, so VBC sits one source drain voltage above a cascode vgs
+* cascode bias: 5.75 uA into a narrow long diode, so VBC sits one source drain voltage above a cascode vgs
 XMB VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start-up: both cascodes hang on VBC, and VBC on the leg they feed, so all can sit off with IREF
+* pushed to the supply; this follower then lifts VBC, and in operation IREF sits 0.45 V below VBC
+XMSU VDD IREF VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pmos reference leg, 20 uA mirrored from VBN
-XMN1 npr  VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMP0 npr  npr VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascoded as the replica is, so the mirror's drain sits at the unit's drain voltage too
+XMN1A n1s VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMN1B n1s VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMN1C npr VBC n1s VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
+* lvt at w/l 8: vsg 0.95 V at ss_cold leaves the cascode 0.35 V; l=8 for the outputs' up to 0.6 V
+* higher source drain voltage than the diode's (0.6 % at ff_hot)
+XMP0 npr  npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* outputs: long pmos for output resistance at the receivers' diodes near 0.7 V
-XMPO IBOTA  npr VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPT IBTRIM npr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC IBCMP  npr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB VBC    npr VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* outputs, into the receivers' diodes near 0.7 V
+XMPO IBOTA  npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMPT IBTRIM npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPC IBCMP  npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPB VBC    npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18.4 l=8 ad=5.34 as=5.34 pd=37.38 ps=37.38
 .ends bias_mirror

@@ -162,4 +162,9 @@ XMN5 VGN trimb5 tail5 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9
 XMIP5 trimb5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN5 trimb5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* held unit: always to VGN, so code 32 steers 32 units each way and is zero trim
+* its switch held on, the size of bit 0's, so its drain sits where theirs do
+XMU6_1 tail6 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN6 VGN VDD tail6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends trim_dac

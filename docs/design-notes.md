@@ -34,6 +34,22 @@ over 20 ns into the array and holds the spread of the elements' switching instan
 the rise and fall asymmetry of the make-before-break drivers). The tone bench takes about 14 minutes
 at tt.
 
+**IBOTA starved at ss_cold.** The regular PMOS reference diode needed about 1.16 V, which put the NMOS
+feeding it in triode: IBOTA was 19.24 uA (-3.8 %), and the short outputs at other source-drain voltages
+gave 10.56 uA for IBTRIM and IBCMP. Fix: an lvt diode and lvt outputs at l = 8 um, and the feeding NMOS
+cascoded from VBC like the replica: IBOTA 20.07, 20.00 and 20.12 uA at tt, ss_cold and ff_hot (loop bench).
+
+**A dead state in the bias mirror.** Once the PMOS leg was cascoded from VBC, both cascodes depended on
+VBC and VBC on the leg they feed, so the whole mirror could sit off with IREF pushed to the supply. The
+start-up bench's supply ramp, now with the real bias mirror, showed it: VBC at 0.14 V and no IBOTA. Fix:
+an NMOS follower from IREF to VBC, which lifts VBC in that state and is off in operation (IREF sits about
+0.45 V below VBC). The start-up bench's earlier stand-in fed the amplifier directly and could not show it.
+
+**The replica did not match the drawn units.** The drawn sources are two 7 um halves, which carry about
+1 % less than one 14 um device at ss_cold, so the units ran low against a 14 um replica. Fix: the replica
+and the PMOS leg's NMOS are two 7 um halves too; the array bench's mean unit current is 20.00 uA at every
+corner without mismatch.
+
 ## Filter and amplifier
 
 **PMOS threshold.** The regular pfet_01v8 needs 1.24 V of source-gate voltage at 20 uA at tt, so
@@ -104,6 +120,11 @@ offset of the comparator's own pair does.
 **Resistor sheet value.** res_high_po is about 320 Ohm a square in these models, not 2 kOhm as first
 assumed: 0p35 is 995 Ohm/um plus 964 Ohm of heads, 5p73 is 56.6 Ohm/um plus 73 Ohm.
 
+**Trim zero half an LSB off.** 63 switched units make code c give 2c - 63 units, so code 32 was one unit
+toward VGP (zero_lsb 0.502 at tt). Fix: one more unit always steered to VGN behind a held-on switch the
+size of bit 0's, so its drain sits where theirs do: zero_lsb 0.002, 0.021 and 0.0002 at tt, ss_cold and
+ff_hot (trim bench).
+
 ## Measurements
 
 **A short leading transient did not test the SNDR measurement.** The Blackman-Harris window tapers
@@ -129,15 +150,42 @@ operating point as fallback, a second pass started from the first one's solution
 voids the run when the latches do not hold the intended code.
 
 **Slow operating points at ss_cold.** About 80 Newton iterations a run, from the bias mirror's PMOS
-reference leg. Fix: a starting point on its node, about 10 iterations.
+reference leg. Fix: a starting point on its node (now VDD - 0.85 V for the lvt diode), about 10 iterations.
+
+**Operating point at the end codes with the comparator as the load.** At code 1 and ss_cold one side of
+the comparator's preamplifier takes the whole tail with its pair in triode, and Newton fell back to a slow
+transient operating point. Fix: starting points on the preamplifier's outputs that follow the code.
+
+**Operating point at code 16 after the bias start-up device went in.** The transient operating point that
+took over left the bias unsettled (IBOTA 20.21 uA). Fix: starting points on IREF, VBN and VBC.
+
+**Start-up bench with an ideal reference current.** With the real bias mirror as the filter's load, an
+ideal 20 uA IREF had no path at near-zero supply during the ramp and drove its node to about 120 V. Fix:
+the bench's reference source cannot push its node above its own supply, as a bench current source would.
+
+## Drawn array
+
+**Latch-up rule in the first drawing.** With only a tap ring around the 110 um array, Magic's DRC found
+126 places where n-diffusion lay more than 15 um from a p-tap. Fix: a p-tap beside every source half,
+joined to the source on li.
+
+**Vias off the manufacturing grid.** The via stacks from the tap ring to the VSS plate were spaced at a
+tenth of the ring's length, which fell off the 5 nm grid. Fix: each position is rounded to 5 nm.
+
+**Two halves carry less than one whole device.** In the kit's model two w=7 halves carry less current
+than one w=14 device (-0.59 % at tt, -1.18 % at ss_cold, -0.09 % at ff_hot), so the drawn array ran low
+against a w=14 schematic. Fix: the schematic of dac_array splits each source into its two drawn halves,
+so the schematic and the extraction agree (19.882 uA a unit at tt in both).
+
+**Cascodes in one row, not beside their units.** The cascodes stand in one row along the edge that faces
+the switches, each at the end of its unit's track. The sources then keep uniform surroundings and the 32
+C<k> lines stay short and alike; the long wires are on the source drains, which the cascodes isolate from
+the outputs.
+
+**A bench's current read as a variable.** In an ngspice `foreach`, `vc$k#branch` is read as the variable
+`k#branch`. Fix: the array bench reads `i(vc$k)`.
 
 ## Open
-
-**Bias mirror headroom at ss_cold.** The regular pfet_01v8 reference diode needs about 1.16 V at
-ss_cold, so its node sits at 0.23 V and the NMOS that feeds it is in triode: IBOTA is 19.24 uA
-instead of 20 uA (-3.8 %). No row misses because of it. An lvt diode and mirror was tried; the loop
-bench's operating point then did not converge at ss_cold from its starting points, so the change
-was taken back until that bench's starting points follow it.
 
 **Unit spread close to its limit.** In the last CI run the unit bench read 0.14 to 0.45 % over the
 30 runs at ss_cold (0.20 to 0.35 % in the run before, whose netlist order drew other mismatch). The
