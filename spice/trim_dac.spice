@@ -1,6 +1,7 @@
 .subckt trim_dac VDD VSS IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VGP VGN
 
-* reference: 60 units in parallel, so a unit carries IB/60, 167 nA
+* reference: 54 units in parallel, so a unit carries IB/54, 185 nA: range 14 mV with low resistors at
+* -40 C and 1.71 V, where the output step is least
 * 18 um2 units give about 1 % current sigma, 0.08 LSB of DNL sigma at mid code
 XMR1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMR2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -56,12 +57,6 @@ XMR51 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58
 XMR52 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMR53 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMR54 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMR55 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMR56 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMR57 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMR58 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMR59 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMR60 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * bit 0: 1 unit
 XMU0_1 tail0 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58

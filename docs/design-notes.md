@@ -125,6 +125,11 @@ toward VGP (zero_lsb 0.502 at tt). Fix: one more unit always steered to VGN behi
 size of bit 0's, so its drain sits where theirs do: zero_lsb 0.002, 0.021 and 0.0002 at tt, ss_cold and
 ff_hot (trim bench).
 
+**Trim range short at a crossing.** With low resistors at -40 C and 1.71 V the trim bench read a
+range of 13.65 mV against 14 mV: the output step follows R3 + R2, which is 17 % low there. Fix: the trim
+DAC's reference is 54 units instead of 60, so each unit carries 11 % more: 15.2 mV there and 18.4 mV at
+tt. The case stays as the row trim_range_cold_low_res.
+
 ## Measurements
 
 **A short leading transient did not test the SNDR measurement.** The Blackman-Harris window tapers

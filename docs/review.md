@@ -27,3 +27,19 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 | 2 | Nothing held the modulator at mid-scale during calibration | The modulator's enable input: while it is low, din is forced to 0 and the error delays are held at zero, so y = 16 exactly; the modulator is enabled by done | tests/test_modulator.py: a nonzero din and a nonzero error state while enable is low give y = 16 every cycle | fixed |
 | 3 | The tone frequency was open, so distortion could fall out of band | The tone is at bin 41 of 1024 (0.80 MHz), so H2 and H3 fall in band | tone bench; tests/test_patterns.py; the model must use the same tone (signoff/pending) | fixed |
 | 4 | Data changed on the edge that closed the array's latches | Each element's register is a master latch, open while CLK is low, ahead of the slave open while CLK is high; the static benches clock each code in with one pulse | inl and unit benches use pulsed codes; the tone bench skews its 32 data lines over 2 ns | fixed |
+
+## Review of the first landing
+
+| id | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| L1 | The simulator's tolerance, not mismatch, set the sub-millivolt figures | FLOOR_FIX | FLOOR_RUN | FLOOR_STATUS |
+| L2 | The power-up sequence was not covered | The powerup bench: IREF ramps with the supply and reset is released as the ramp ends, the calibration logic acting | powerup bench, rows powerup_residual (at most 2 mV) and powerup_cycles (at most 160) at every corner; the sequence is stated in the README | covered |
+| L3 | Trim zero was half an LSB off | One more trim unit always steered to VGN behind a held-on switch the size of bit 0's | trim bench, row trim_zero (within +-0.05 LSB) at every corner | fixed |
+| L4 | Phase margin was measured at mid-scale only, with 20 fF for the comparator | The loop bench runs codes 16, 1 and 31, with the comparator subcircuit (its bias from IBCMP) as the outputs' load, and prints the worst | rows ota_pm and cmfb_pm at every corner, worst over the three codes | fixed |
+| L5 | Benches with no row were never run | Project rows on the short benches | trim_range and trim_zero (trim), comparator_offset (sigma of 30 runs at tt), comparator_decide, comparator_swap and comparator_noise (comparator), calpath_residual, calpath_cycles and calpath_sat (calpath), at every corner unless named | fixed |
+| L6 | Rail drop in the drawn array is invisible to a capacitance-only extraction | A metal4 VSS plate over the whole array, fed along its top edge, with the arithmetic beside the layout script (8 uV between the top and bottom rows at 640 uA; each half's own path is the same in all 64 halves) | layout/dac_array.py's rail arithmetic; array_sigma on the extracted array (signoff/dac_array.toml) and unit_sigma with the array extracted | covered |
+| L7 | Extraction renames a drawn cell's inner nets | dac_array is the sources and cascodes alone; latches, drivers and switches stay in the schematic cell dac_switches, whose inner nets keep their names | skew and loop rows run with the array extracted (array_skew, ota_pm, cmfb_pm) | fixed |
+| L8 | CI grows past its budget | BUDGET_FIX | CI's time and CPU time recorded in the README | BUDGET_STATUS |
+| L9 | The bias mirror starved the amplifier at ss_cold | An lvt reference leg at l = 8 um, cascoded like the replica, and a start-up follower for the dead state that the cascoded leg brought | row bias_ibota (within 1 % of 20 uA) at every corner, printed by the loop bench; startup_cm at every corner | fixed |
+| L10 | The start-up bench loaded the filter with NMOS sinks in place of the array | Both starts (release from the held low state, a 1 ms supply ramp) run the whole top cell: bias mirror, array, switches, trim DAC and comparator | row startup_cm at every corner | fixed |
+| L11 | The main job did not install what it runs | The Makefile checks the tools first and makes a virtual environment in build/venv with the project's packages (numpy, pytest, matplotlib) before any target that needs it | `make main` then `make test` on a fresh clone with an empty HOME | MAIN_STATUS |
