@@ -46,12 +46,13 @@ def main():
                    "-j", args.jobs, "--out", str(folder)]
         result = subprocess.run(command)
         table = folder / "spec" / "table.md"
-        if result.returncode != 0 or not table.is_file():
+        text = f"### {name}\n\n`{' '.join(command)}`"
+        if result.returncode != 0:
             failed.append(" ".join(command))
-            sections.append(f"### {name}\n\n`{' '.join(command)}` failed (exit {result.returncode}); "
-                            f"its logs are in {folder}.\n")
-            continue
-        sections.append(f"### {name}\n\n`{' '.join(command)}`\n\n{table.read_text().strip()}\n")
+            text += (f"\n\nsignoff sim exited {result.returncode}: a row missed or a run failed; "
+                     f"the logs were in {folder}.")
+        text += f"\n\n{table.read_text().strip()}\n" if table.is_file() else "\n\nNo table was written.\n"
+        sections.append(text)
 
     lines = [
         "# Crossings",
