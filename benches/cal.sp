@@ -12,25 +12,38 @@ vrst rstn_src 0 PWL(0 0 2.01u 0 2.0102u {vdd})
 rrst rstn_src rstn_in 50
 
 .save v(outp) v(outn) v(done) v(sat) v(vdda) v(vref) i(vdda)
-* klu and device bypass for speed; the logic's xspice ports would otherwise cut trtol to 1
+* device bypass for the start-up alone: bypassed bias devices leave the output wandering by 0.3 mV,
+* as much as a decision's margin; the logic's xspice ports would otherwise cut trtol to 1
 .option xtrtol=7 klu bypass=1
-.tran 1n 10.85u 0 10n uic
+.tran 1n 10.65u 0 25n uic
 .control
+stop when time > 2.0u
 run
+delete all
+option bypass=0
+resume
 let vd = v(outp) - v(outn)
 let pa = -i(vdda) * v(vdda)
 meas tran before avg vd from=1.6u to=2.0u
 let half = mean(v(vref)) / 2
 meas tran tdone when v(done)=$&half rise=1
-meas tran after avg vd from=10.0u to=10.8u
-meas tran pavg avg pa from=10.0u to=10.8u
+* 0.45 us after done for the last trim step to settle, then twelve periods, and twelve more read
+* again to show the simulator's floor; a later done runs past the end and voids the run
+let t1 = tdone + 0.45u
+let t2 = tdone + 1.05u
+let t3 = tdone + 1.65u
+meas tran after avg vd from=$&t1 to=$&t2
+meas tran again avg vd from=$&t2 to=$&t3
+meas tran pavg avg pa from=$&t1 to=$&t2
 let offset_before_mv = 1000 * before
 let residual_mv = 1000 * abs(after)
+let repeat_mv = 1000 * abs(again - after)
 * rising clock edges from reset release to done, counting the first at 2.025 us
 let done_cycles = floor((tdone - 2.025u) / 50n) + 1
 let power_mw = 1000 * (pavg + 20u * mean(v(vref)))
 echo "offset_before_mv = $&offset_before_mv"
 echo "residual_mv = $&residual_mv"
+echo "repeat_mv = $&repeat_mv"
 echo "done_cycles = $&done_cycles"
 echo "power_mw = $&power_mw"
 .endc

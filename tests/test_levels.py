@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from houvex.levels import inl_lsb, read_record, sample, step_ends, unit_sigma_pct
+from houvex.levels import (inl_lsb, read_record, sample, step_ends, unit_repeat_pct,
+                           unit_sigma_pct)
 
 
 def ideal_levels(lsb=0.03125, offset=-0.5):
@@ -94,3 +95,23 @@ def test_step_ends_sit_before_each_data_change():
     ends = step_ends(3, 50e-9, 20)
     assert ends == pytest.approx([1e-6 - 1e-9, 2e-6 - 1e-9, 3e-6 - 1e-9])
     assert step_ends(1, 50e-9, 20, lead=1) == pytest.approx([2e-6 - 1e-9])
+
+
+def test_unit_repeat_reads_a_known_change():
+    currents = np.full(32, 20e-6)
+    levels = onehot_levels(currents)
+    # 0.1 % more in one unit at a fixed sum moves its level by 2 R2 x 20 nA
+    again = levels[0] + 2 * 781.25 * 20e-9
+    assert unit_repeat_pct(levels, levels[0], again) == pytest.approx(0.1, rel=1e-9)
+    assert unit_repeat_pct(levels, again, levels[0]) == unit_repeat_pct(levels, levels[0], again)
+    assert unit_repeat_pct(levels, levels[0], levels[0]) == 0
+
+
+def test_unit_repeat_rejects_garbled_readings():
+    levels = onehot_levels(np.full(32, 20e-6))
+    with pytest.raises(ValueError):
+        unit_repeat_pct(levels, levels[0], np.nan)
+    with pytest.raises(ValueError):
+        unit_repeat_pct(-levels, levels[0], levels[0])
+    with pytest.raises(ValueError):
+        unit_repeat_pct(levels[:31], levels[0], levels[0])

@@ -154,8 +154,10 @@ def test_onehot_file(tmp_path):
     patterns.write_onehot(path)
     sources = check_structure(path)
     lead = patterns.LEAD_STEPS
-    times = [patterns.start_ps(k + lead, patterns.DEFAULT_SETTLE) + PERIOD for k in range(32)]
-    assert np.array_equal(lines_at(sources, times), np.eye(32, dtype=np.uint8))
+    times = [patterns.start_ps(k + lead, patterns.DEFAULT_SETTLE) + PERIOD for k in range(33)]
+    taken = lines_at(sources, times)
+    assert np.array_equal(taken[:32], np.eye(32, dtype=np.uint8))
+    assert np.array_equal(taken[32], taken[0])
 
 
 def test_step_times():

@@ -74,6 +74,22 @@ def unit_sigma_pct(levels):
     return 100 * 15 * float(np.std(levels, ddof=1)) / abs(mean)
 
 
+def unit_repeat_pct(levels, first, again):
+    """Difference of two readings of one element's level, in percent of a unit current.
+
+    On the scale of unit_sigma_pct, a change dV of one element's level is 15 dV / |mean(Vd)|.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (ELEMENTS,) or not np.all(np.isfinite(levels)):
+        raise ValueError(f"need {ELEMENTS} finite levels, got shape {levels.shape}")
+    if not (math.isfinite(first) and math.isfinite(again)):
+        raise ValueError("the two readings must be finite")
+    mean = float(np.mean(levels))
+    if mean >= 0:
+        raise ValueError("one element on the positive side must give a negative level")
+    return 100 * 15 * abs(again - first) / abs(mean)
+
+
 def step_ends(steps, period, settle, lead=0, before=1e-9):
     """Instants just before each step's data change, where the static levels are read."""
     return np.array([(k + 1 + lead) * settle * period - before for k in range(steps)])

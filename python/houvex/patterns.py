@@ -12,7 +12,8 @@ PERIOD_PS = 50_000
 EDGE_PS = 200
 SOURCE_OHMS = 50
 DEFAULT_SETTLE = 20
-LEAD_STEPS = 5
+# six: at ss_cold the start-up leaves the level 31 uV off after five
+LEAD_STEPS = 6
 POINTS_PER_LINE = 6
 
 
@@ -123,8 +124,12 @@ def static_codes():
 
 
 def onehot():
-    """32 steps, step i turning on element i alone."""
-    return np.eye(ELEMENTS, dtype=np.uint8)
+    """33 steps, step i turning on element i alone, then element 0 again.
+
+    The last step reads element 0 a second time, 32 steps after the first: the difference of the
+    two readings shows the simulator's floor and any drift inside one run.
+    """
+    return np.vstack([np.eye(ELEMENTS, dtype=np.uint8), np.eye(ELEMENTS, dtype=np.uint8)[:1]])
 
 
 def write_midscale(path, cycles, skew_ps=0):
@@ -151,7 +156,8 @@ def write_static(path, settle=DEFAULT_SETTLE):
 
 def write_onehot(path, settle=DEFAULT_SETTLE):
     write_include(path, with_lead(onehot()), settle,
-                  note=f"one element at a time after {LEAD_STEPS} lead steps, {settle} periods each")
+                  note=f"one element at a time, element 0 again last, after {LEAD_STEPS} lead steps, "
+                  f"{settle} periods each")
 
 
 def positive(text):

@@ -1,0 +1,41 @@
+Houvex power-up sequence: IREF ramping with the supply, reset released as the ramp ends, cal_ctrl acting
+.include $ROOT/build/patterns/midscale.inc
+.include $ROOT/benches/drivers.inc
+.include $ROOT/benches/dut.inc
+.include $ROOT/benches/cal_logic.inc
+
+vdda vdda 0 PWL(0 0 1u {vdd})
+
+* takes back the reference's 20 uA until the ramp ends, so IREF ramps with the supply
+iramp iref vref PWL(0 20u 1u 0)
+
+* reset released between clock edges as the ramp ends; the first rising edge is at 1.025 us
+vrst rstn_src 0 PWL(0 0 1.01u 0 1.0102u {vdd})
+rrst rstn_src rstn_in 50
+
+.save v(outp) v(outn) v(done) v(strobe) v(vref) v(xdut.vbn)
+* no device bypass: it leaves vbn 0.1 mV off and the output wandering by 0.3 mV, as large as a
+* decision's margin; xtrtol because the logic's xspice ports would otherwise cut trtol to 1
+.option xtrtol=7 klu bypass=0
+.tran 1n 9.05u 0 25n uic
+.control
+run
+let vd = v(outp) - v(outn)
+let half = mean(v(vref)) / 2
+meas tran tdone when v(done)=$&half rise=1
+meas tran tstrobe when v(strobe)=$&half rise=1
+meas tran vbn_first find v(xdut.vbn) at=$&tstrobe
+* 0.45 us after done for the last trim step to settle, then twelve periods, an even count that
+* cancels the mid-scale ripple; a later done runs past the end and voids the run
+let t1 = tdone + 0.45u
+let t2 = tdone + 1.05u
+meas tran after avg vd from=$&t1 to=$&t2
+meas tran vbn_end avg v(xdut.vbn) from=$&t1 to=$&t2
+let residual_mv = 1000 * abs(after)
+let done_cycles = floor((tdone - 1.025u) / 50n) + 1
+let vbn_short_mv = 1000 * (vbn_end - vbn_first)
+echo "residual_mv = $&residual_mv"
+echo "done_cycles = $&done_cycles"
+echo "vbn_short_mv = $&vbn_short_mv"
+.endc
+.end
