@@ -1,16 +1,19 @@
 houvex filter start-up from the low state and from a slow supply ramp, with the whole circuit as its load
 .include $ROOT/spice/houvex.spice
 
-* two copies of the whole circuit, array at mid-scale (data lines 0 to 15 high), clock held low,
-* trim code 32, swap and strobe low; every line through 50 ohm from a steady level or the ramp
+* two copies of the whole circuit, array at mid-scale (data lines 0 to 15 high), trim code 32,
+* swap and strobe low; every line through 50 ohm from a steady level or the ramp
 
-* copy a: supply up, held in the low state until 2 us
-* switches hold the outputs at vss and the first-stage outputs at vdd through the operating point,
-* so every bias node starts settled, then let go; ideal switches as a fixture of the bench only
-vsupa vdda 0 {vdd}
+* copy a: supply up in 1 us, mid-scale loaded by one clock pulse, held in the low state until
+* 10 us so that every bias node settles first (vbn's 0.3 us, the ota's mirrors), then let go;
+* ideal switches, a bench fixture only, hold the outputs at vss and the first-stage outputs at vdd
+vsupa vdda 0 pwl(0 0 1u {vdd})
+vhia hia 0 pwl(0 0 1u {vdd})
 * the reference current, 20 uA up to its compliance at its own supply
 biref1 vdda iba i = 20u * (1 - exp(-max(v(vdda) - v(iba), 0) / 50m))
-vhold hold 0 pwl(0 1 2u 1 2.01u 0)
+* one 25 ns clock pulse at 3 us, whatever state the ramp left in the latches; then low
+vcka ckpa 0 pwl(0 0 3u 0 3.001u {vdd} 3.025u {vdd} 3.026u 0)
+vhold hold 0 pwl(0 1 10u 1 10.01u 0)
 sha1 outpa 0 hold 0 clamp
 sha2 outna 0 hold 0 clamp
 sha3 xa.xfilter.xamp.xcore.o1p vdda hold 0 clamp
@@ -56,12 +59,11 @@ rta2 zero ta2 50
 rta3 zero ta3 50
 rta4 zero ta4 50
 rta5 hia ta5 50
-rcka zero cka 50
+rcka ckpa cka 50
 rloa zero loa 50
-vhia hia 0 {vdd}
 vzero zero 0 0
 
-* copy b: supply ramps from 0 in 1 ms, every node starts at 0, the high lines ramp with it
+* copy b: supply ramps from 0 in 1 ms, the high lines with it, clock held low
 * the ramp is slow enough that nothing escapes the low state through the miller capacitors
 vsupb vddb 0 pwl(0 0 1m {vdd})
 vhib hib 0 pwl(0 0 1m {vdd})
@@ -117,48 +119,10 @@ routb outpb outnb 10k
 copb outpb 0 2p
 conb outnb 0 2p
 
-* copy a's latches start in their elements' state (s low steers to iop), as in the loop bench,
-* and its comparator's set-reset latch in one state
-.nodeset v(xa.xswitches.xu0.s)=0 v(xa.xswitches.xu0.sb)={vdd}
-.nodeset v(xa.xswitches.xu1.s)=0 v(xa.xswitches.xu1.sb)={vdd}
-.nodeset v(xa.xswitches.xu2.s)=0 v(xa.xswitches.xu2.sb)={vdd}
-.nodeset v(xa.xswitches.xu3.s)=0 v(xa.xswitches.xu3.sb)={vdd}
-.nodeset v(xa.xswitches.xu4.s)=0 v(xa.xswitches.xu4.sb)={vdd}
-.nodeset v(xa.xswitches.xu5.s)=0 v(xa.xswitches.xu5.sb)={vdd}
-.nodeset v(xa.xswitches.xu6.s)=0 v(xa.xswitches.xu6.sb)={vdd}
-.nodeset v(xa.xswitches.xu7.s)=0 v(xa.xswitches.xu7.sb)={vdd}
-.nodeset v(xa.xswitches.xu8.s)=0 v(xa.xswitches.xu8.sb)={vdd}
-.nodeset v(xa.xswitches.xu9.s)=0 v(xa.xswitches.xu9.sb)={vdd}
-.nodeset v(xa.xswitches.xu10.s)=0 v(xa.xswitches.xu10.sb)={vdd}
-.nodeset v(xa.xswitches.xu11.s)=0 v(xa.xswitches.xu11.sb)={vdd}
-.nodeset v(xa.xswitches.xu12.s)=0 v(xa.xswitches.xu12.sb)={vdd}
-.nodeset v(xa.xswitches.xu13.s)=0 v(xa.xswitches.xu13.sb)={vdd}
-.nodeset v(xa.xswitches.xu14.s)=0 v(xa.xswitches.xu14.sb)={vdd}
-.nodeset v(xa.xswitches.xu15.s)=0 v(xa.xswitches.xu15.sb)={vdd}
-.nodeset v(xa.xswitches.xu16.s)={vdd} v(xa.xswitches.xu16.sb)=0
-.nodeset v(xa.xswitches.xu17.s)={vdd} v(xa.xswitches.xu17.sb)=0
-.nodeset v(xa.xswitches.xu18.s)={vdd} v(xa.xswitches.xu18.sb)=0
-.nodeset v(xa.xswitches.xu19.s)={vdd} v(xa.xswitches.xu19.sb)=0
-.nodeset v(xa.xswitches.xu20.s)={vdd} v(xa.xswitches.xu20.sb)=0
-.nodeset v(xa.xswitches.xu21.s)={vdd} v(xa.xswitches.xu21.sb)=0
-.nodeset v(xa.xswitches.xu22.s)={vdd} v(xa.xswitches.xu22.sb)=0
-.nodeset v(xa.xswitches.xu23.s)={vdd} v(xa.xswitches.xu23.sb)=0
-.nodeset v(xa.xswitches.xu24.s)={vdd} v(xa.xswitches.xu24.sb)=0
-.nodeset v(xa.xswitches.xu25.s)={vdd} v(xa.xswitches.xu25.sb)=0
-.nodeset v(xa.xswitches.xu26.s)={vdd} v(xa.xswitches.xu26.sb)=0
-.nodeset v(xa.xswitches.xu27.s)={vdd} v(xa.xswitches.xu27.sb)=0
-.nodeset v(xa.xswitches.xu28.s)={vdd} v(xa.xswitches.xu28.sb)=0
-.nodeset v(xa.xswitches.xu29.s)={vdd} v(xa.xswitches.xu29.sb)=0
-.nodeset v(xa.xswitches.xu30.s)={vdd} v(xa.xswitches.xu30.sb)=0
-.nodeset v(xa.xswitches.xu31.s)={vdd} v(xa.xswitches.xu31.sb)=0
-.nodeset v(xa.xcmp.q)=0 v(xa.xcmp.qb)={vdd}
-
-.tran 0.1u 1.1m 0 1u
+* from all nodes at zero: both copies start with their supplies, so no operating point is needed
+.tran 0.1u 1.1m 0 1u uic
 
 .control
-* gmin and source stepping pull copy a's latches to their metastable point: if newton fails,
-* fall back to a transient op from its last iterate instead
-optran 1 0 0 0.4u 20u 0
 save outpa outna outpb outnb vdda
 foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
   save xa.xswitches.$n xb.xswitches.$n
@@ -168,10 +132,11 @@ let cma = (v(outpa) + v(outna)) / 2
 let cmb = (v(outpb) + v(outnb)) / 2
 let dma = v(outpa) - v(outna)
 let dmb = v(outpb) - v(outnb)
-meas tran held_low_cm_v find cma at = 1.9u
-meas tran held_out_cm_v find cma at = 1.1m
+* held low just before release, then 1 ms after release and 0.1 ms after the ramp ends
+meas tran held_low_cm_v find cma at = 9.9u
+meas tran held_out_cm_v find cma at = 1.01m
 meas tran ramp_out_cm_v find cmb at = 1.1m
-meas tran held_out_diff find dma at = 1.1m
+meas tran held_out_diff find dma at = 1.01m
 meas tran ramp_out_diff find dmb at = 1.1m
 
 * the codes the latches hold at the end: copy a's must still be its data's; copy b's come
@@ -190,8 +155,18 @@ foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu1
   let unlatched = unlatched + (sa[last] ge lo) * (sa[last] le 3 * lo)
   let unlatched = unlatched + (sb[last] ge lo) * (sb[last] le 3 * lo)
 end
-if (code_a ne 16) or (unlatched gt 0)
-  echo "Error: copy a's array holds code $&code_a, $&unlatched latches unresolved"
+* element by element: data high leaves s low, data low leaves s high
+let off_data = 0
+foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s
+  let sa = v(xa.xswitches.$n)
+  let off_data = off_data + (sa[last] gt lo)
+end
+foreach n xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
+  let sa = v(xa.xswitches.$n)
+  let off_data = off_data + (sa[last] lt 3 * lo)
+end
+if (code_a ne 16) or (off_data gt 0) or (unlatched gt 0)
+  echo "Error: copy a's array holds code $&code_a, $&off_data elements off their data, $&unlatched latches unresolved"
 end
 echo "ramp_array_code = $&code_b"
 

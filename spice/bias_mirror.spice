@@ -16,22 +16,18 @@ XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * cascode bias: 5.75 uA into a narrow long diode, so VBC sits one source drain voltage above a cascode vgs
 XMB VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* start-up: both cascodes hang on VBC, and VBC on the leg they feed, so all can sit off with IREF
-* pushed to the supply; this follower then lifts VBC, and in operation IREF sits 0.45 V below VBC
-XMSU VDD IREF VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pmos reference leg, 20 uA mirrored from VBN
-* cascoded as the replica is, so the mirror's drain sits at the unit's drain voltage too
-XMN1A n1s VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMN1B n1s VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMN1C npr VBC n1s VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
-* lvt at w/l 8: vsg 0.95 V at ss_cold leaves the cascode 0.35 V; l=8 for the outputs' up to 0.6 V
+* pmos reference leg, 20 uA mirrored from VBN; uncascoded, so no loop through VBC can hold the mirror off
+XMN1A npr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMN1B npr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* lvt at w/l 8: vsg 0.95 V at ss_cold leaves the sink 0.76 V; l=8 for the outputs' up to 0.6 V
 * higher source drain voltage than the diode's (0.6 % at ff_hot)
 XMP0 npr  npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* outputs, into the receivers' diodes near 0.7 V
-XMPO IBOTA  npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMPT IBTRIM npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPC IBCMP  npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMPB VBC    npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18.4 l=8 ad=5.34 as=5.34 pd=37.38 ps=37.38
+* outputs, into the receivers' diodes near 0.7 V; 1.5 % narrower than the diode's share, since the sink
+* under the diode sits 0.4 to 0.9 V above the replica's drain and carries 1 to 2 % more than a unit
+XMPO IBOTA  npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=63.05 l=8 ad=18.28 as=18.28 pd=126.7 ps=126.7
+XMPT IBTRIM npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=31.52 l=8 ad=9.141 as=9.141 pd=63.62 ps=63.62
+XMPC IBCMP  npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=31.52 l=8 ad=9.141 as=9.141 pd=63.62 ps=63.62
+XMPB VBC    npr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18.13 l=8 ad=5.258 as=5.258 pd=36.84 ps=36.84
 .ends bias_mirror

@@ -36,14 +36,19 @@ at tt.
 
 **IBOTA starved at ss_cold.** The regular PMOS reference diode needed about 1.16 V, which put the NMOS
 feeding it in triode: IBOTA was 19.24 uA (-3.8 %), and the short outputs at other source-drain voltages
-gave 10.56 uA for IBTRIM and IBCMP. Fix: an lvt diode and lvt outputs at l = 8 um, and the feeding NMOS
-cascoded from VBC like the replica: IBOTA 20.07, 20.00 and 20.12 uA at tt, ss_cold and ff_hot (loop bench).
+gave 10.56 uA for IBTRIM and IBCMP. Fix: an lvt diode and lvt outputs at l = 8 um.
 
-**A dead state in the bias mirror.** Once the PMOS leg was cascoded from VBC, both cascodes depended on
-VBC and VBC on the leg they feed, so the whole mirror could sit off with IREF pushed to the supply. The
-start-up bench's supply ramp, now with the real bias mirror, showed it: VBC at 0.14 V and no IBOTA. Fix:
-an NMOS follower from IREF to VBC, which lifts VBC in that state and is off in operation (IREF sits about
-0.45 V below VBC). The start-up bench's earlier stand-in fed the amplifier directly and could not show it.
+**A dead state in the bias mirror.** With the PMOS leg's sink cascoded from VBC (to put its drain where the
+replica's is), both cascodes depended on VBC and VBC on the leg they feed, so the whole mirror could sit
+off with IREF pushed to the supply. The start-up bench's supply ramp, with the real bias mirror, showed
+it: VBC at 0.14 V and no IBOTA. An NMOS follower from IREF to VBC brought it up, but only once IREF had
+been pushed high: in the power-up sequence VBN was still 370 mV high at the first strobe and the
+residual was 8.0 mV at tt. A weak inverter sensing VBC and driving an injector was tried next and
+left VBC stuck near 0.4 V at ss_cold. Fix: the sink is uncascoded again, so nothing holds the mirror
+off, and the outputs are 1.5 % narrower than the diode's share, because that sink's drain sits 0.4 to
+0.9 V above the replica's and carries 1 to 2 % more than a unit (IBOTA read 20.20 to 20.41 uA before
+the correction). IBOTA is 19.90 to 20.11 uA at the three corners (loop bench), and in the power-up
+sequence VBN is within 10 mV of its final value at the first strobe.
 
 **The replica did not match the drawn units.** The drawn sources are two 7 um halves, which carry about
 1 % less than one 14 um device at ss_cold, so the units ran low against a 14 um replica. Fix: the replica
@@ -168,6 +173,40 @@ took over left the bias unsettled (IBOTA 20.21 uA). Fix: starting points on IREF
 ideal 20 uA IREF had no path at near-zero supply during the ramp and drove its node to about 120 V. Fix:
 the bench's reference source cannot push its node above its own supply, as a bench current source would.
 
+**Held copy's operating point failed at a crossing.** At ff, 1.71 V, 85 C with low resistors the start-up
+bench's operating point (hold switches and starting points on 64 latch nodes) failed and the transient
+fallback stopped with "timestep too small". Fix: no operating point. The bench starts from zero, ramps the
+held copy's supply in 1 us, loads mid-scale with one clock pulse and holds the low state until 10 us.
+
+**The held copy sat in the complementary code.** The old operating point left elements 0 to 15 with s
+high although their data was high; the check, which only counted 16 latches low, accepted it (the level
+is the same, so the old figures stand). Fix: the check compares each element with its own data.
+
+## Numerical floor
+
+**Device bypass, not reltol, set the unit spread's floor.** With bypass on, the bias devices were left
+up to 0.14 mV off on VBN and the static levels wandered by up to 0.59 mV: the unit bench read 0.411 % at
+ss_cold without mismatch. Without bypass, reltol 1e-3 agrees with reltol 1e-5 to well under a microvolt,
+while reltol 1e-4 with bypass still read 0.037 %. Fix: no device bypass in the unit, inl, cal (after reset)
+and powerup benches, and a 50 ns step limit on the static benches in place of 20 ns, which buys the time
+back on the static steps.
+
+**Bypass off only before each reading did not help.** VBN's error decays with its filter's time
+constant, so windows of 200, 300 and 600 ns before each reading still left 0.19, 0.16 and 0.064 %. Fix:
+bypass off for the whole static run.
+
+**The first unit reading came before the new bias had settled.** After five lead steps element 0 read
+31 uV off its repeated reading at the end of the run (repeat_pct 0.093 %). Fix: six lead steps, 0.002 %.
+
+**A marginal decision follows the tolerance.** In cal run 21 at tt one decision lies within the
+simulator's floor of its threshold: the bench's setting loads code 27 (0.050 mV), reltol 1e-6 without
+bypass code 26 (0.528 mV), one trim step apart. Such a decision is a coin toss in silicon too, and both
+residuals are far inside 2 mV. Run 22 loads the same code in both (0.019 and 0.047 mV).
+
+**ngspice's stop and resume.** `stop at $&var` is a syntax error (`stop when time > $&var` works), and a
+`resume` after the run has ended silently starts a new run from zero and overwrites the first. The cal
+bench stops once, at reset, turns bypass off and resumes; ngspice copies the options again on resume.
+
 ## Drawn array
 
 **Latch-up rule in the first drawing.** With only a tap ring around the 110 um array, Magic's DRC found
@@ -200,3 +239,13 @@ look at the spread of the estimate come with the layout.
 **Residual offset over the 0.5 mV stretch.** One of the 30 mismatch runs at tt ends at 0.64 mV,
 within the 2 mV limit. The architecture expects the stretch to stay out of reach of a 6-bit trim with
 this search (design review R10).
+
+**Common-mode ringing during a slow supply ramp at ss and -40 C.** In the start-up bench's 1 ms ramp both
+outputs swing together at 9 to 12 MHz between about 0.24 and 0.92 V for about 7 us (supply 1.42 V, ss_cold
+with nominal resistors) and 22 us (1.33 to 1.37 V, low resistors). It dies out and startup_cm holds, but it
+makes that crossing's run take 8.5 minutes. The cause is not confirmed; the start-up pull-down and the
+common-mode feedback running out of headroom at low supply are the first suspects.
+
+**A start-up mismatch run that does not finish.** With three mismatch runs at tt the start-up bench's
+second run passed signoff's 30-minute time-out, its ramp copy's supply between about 0.72 and 1.08 V. The
+startup_cm row has no mismatch runs, so CI does not meet it; the cause is open.
