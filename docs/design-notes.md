@@ -203,6 +203,20 @@ simulator's floor of its threshold: the bench's setting loads code 27 (0.050 mV)
 bypass code 26 (0.528 mV), one trim step apart. Such a decision is a coin toss in silicon too, and both
 residuals are far inside 2 mV. Run 22 loads the same code in both (0.019 and 0.047 mV).
 
+**Recorded comparisons.** Each pair below is one run at the bench's own setting and the same deck
+(same mismatch draw) at tight tolerances, made with `signoff sim` at tt on the circuit before the bias
+mirror's lvt leg (the floor is the simulator's, not the circuit's).
+
+| bench | run | bench's setting | tight | difference |
+|---|---|---|---|---|
+| unit, ss_cold | no mismatch | spread 1.1e-6 %, repeat 5.9e-6 % | spread 0.0000 % at reltol 1e-5, no bypass | under 1e-5 % (0.411 % with the old bypass) |
+| inl, tt | no mismatch | 0.00095 LSB | 0.00095 LSB at reltol 1e-6, no bypass (318 s) | levels within 0.06 uV (147 uV with the old bypass) |
+| cal, tt | run 22 | 0.019 mV, code 29 | 0.047 mV, code 29, reltol 1e-6, no bypass | 0.028 mV |
+| cal, tt | run 21 | 0.050 mV, code 27 | 0.528 mV, code 26, reltol 1e-6, no bypass (34 min) | one trim step: a marginal decision |
+| tone, tt | run 1 | 62.99 dB (bypass on, 945 s) | 63.08 dB with bypass off (1228 s); TONE_REF | 0.09 dB |
+
+The tone keeps device bypass: without it the run takes 30 % longer for 0.09 dB.
+
 **ngspice's stop and resume.** `stop at $&var` is a syntax error (`stop when time > $&var` works), and a
 `resume` after the run has ended silently starts a new run from zero and overwrites the first. The cal
 bench stops once, at reset, turns bypass off and resumes; ngspice copies the options again on resume.

@@ -32,7 +32,7 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 
 | id | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| L1 | The simulator's tolerance, not mismatch, set the sub-millivolt figures | FLOOR_FIX | FLOOR_RUN | FLOOR_STATUS |
+| L1 | The simulator's tolerance, not mismatch, set the sub-millivolt figures | No device bypass where static levels and the residual are read (unit and inl, cal after reset, powerup), a 50 ns step limit and six lead steps on the static benches; the unit run reads element 0 twice and the cal run reads the residual twice | rows unit_floor (spread of a run without mismatch, at most 0.05 % at ss_cold), unit_repeat (at most 0.03 % in the 30 runs) and cal_repeat (at most 0.1 mV at every corner); recorded comparisons against tight tolerances in docs/design-notes.md, section Numerical floor (inl at tt, cal runs 21 and 22 at tt, tone run 1 at tt) | covered; in cal run 21 one decision lies within the floor of its threshold, so the loaded code is one step from the tight run's (0.050 against 0.528 mV) |
 | L2 | The power-up sequence was not covered | The powerup bench: IREF ramps with the supply and reset is released as the ramp ends, the calibration logic acting | powerup bench, rows powerup_residual (at most 2 mV) and powerup_cycles (at most 160) at every corner; the sequence is stated in the README | covered |
 | L3 | Trim zero was half an LSB off | One more trim unit always steered to VGN behind a held-on switch the size of bit 0's | trim bench, row trim_zero (within +-0.05 LSB) at every corner | fixed |
 | L4 | Phase margin was measured at mid-scale only, with 20 fF for the comparator | The loop bench runs codes 16, 1 and 31, with the comparator subcircuit (its bias from IBCMP) as the outputs' load, and prints the worst | rows ota_pm and cmfb_pm at every corner, worst over the three codes | fixed |
