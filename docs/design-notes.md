@@ -263,3 +263,17 @@ common-mode feedback running out of headroom at low supply are the first suspect
 **A start-up mismatch run that does not finish.** With three mismatch runs at tt the start-up bench's
 second run passed signoff's 30-minute time-out, its ramp copy's supply between about 0.72 and 1.08 V. The
 startup_cm row has no mismatch runs, so CI does not meet it; the cause is open.
+
+**The loop bench's operating point at a crossing.** After the bias mirror's change, at ss, 1.71 V and
+-40 C with low resistors and capacitors, Newton fails from the loop bench's starting points and the
+transient operating point that takes over leaves the array's latches at code 0 for code 1, so the
+bench voids the run (docs/crossings.md). The starting points do not yet follow the uncascoded PMOS
+leg there; the case stands in signoff/pending.
+
+**CI over its budget.** A CI run on a clean clone took 41 minutes on 8 cores and about 250 CPU-minutes,
+against the 30 minutes and 200 CPU-minutes aimed at. The 33 calibration runs take about 130 of them:
+the whole circuit with the array rotating at mid-scale costs about 1.1 s of CPU a clock cycle without
+device bypass, and a run simulates 213 cycles (4 minutes). Bypass through the search is no cheaper and
+moves the loaded code (0.66 mV in place of 0.004 mV at tt), a 50 ns step limit changes nothing, and
+Gear integration is slower. The tone's three runs take about 45 and the unit bench's 31 about 40. The
+comparator's 30 mismatch runs now read the offset from the bisection alone (6 s a run in place of 30 s).

@@ -42,4 +42,4 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 | L8 | CI grows past its budget | BUDGET_FIX | CI's time and CPU time recorded in the README | BUDGET_STATUS |
 | L9 | The bias mirror starved the amplifier at ss_cold | An lvt reference leg at l = 8 um, cascoded like the replica, and a start-up follower for the dead state that the cascoded leg brought | row bias_ibota (within 1 % of 20 uA) at every corner, printed by the loop bench; startup_cm at every corner | fixed |
 | L10 | The start-up bench loaded the filter with NMOS sinks in place of the array | Both starts (release from the held low state, a 1 ms supply ramp) run the whole top cell: bias mirror, array, switches, trim DAC and comparator | row startup_cm at every corner | fixed |
-| L11 | The main job did not install what it runs | The Makefile checks the tools first and makes a virtual environment in build/venv with the project's packages (numpy, pytest, matplotlib) before any target that needs it | `make main` then `make test` on a fresh clone with an empty HOME | MAIN_STATUS |
+| L11 | The main job did not install what it runs | The Makefile checks the tools first and makes a virtual environment in build/venv with the project's packages (numpy, pytest, matplotlib) before any target that needs it | `make main` on a fresh clone of f24d6e4 with an empty HOME: it made build/venv, ran the tone (62.3 dB at tt) and wrote the spectrum, in 22 minutes; `make test` is CI's own command, run by .ci/run on a clean clone with an empty HOME | fixed |
