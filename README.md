@@ -17,77 +17,134 @@ thermometer patterns drive the transistor benches), the analog blocks are hand-w
 SKY130 kit and the calibration logic is SystemVerilog, run inside ngspice through d_cosim and Icarus.
 
 ```
- din[15:0] -> modulator -y-> DWA -d[31:0]-> dac_array ==IOP/ION==> lpf (R2, R3, C1, C2, ota) ==> OUTP/OUTN
- (Python, bit-exact)                        ^ VBN VBC CLK           ^ VGP/VGN                         |
-                   IREF -> bias_mirror -----+--> ota, trim_dac, comparator                            |
-                                             trim_dac <- TRIM[5:0] -+   comparator <-----------------+
+ din[15:0] -> modulator -y-> DWA -d[31:0]-> dac_switches ==IOP/ION==> lpf (R2, R3, C1, C2, ota) ==> OUTP/OUTN
+ (Python, bit-exact)              CLK ---^      ^ C0..C31             ^ VGP/VGN                         |
+                                  dac_array ----+ (drawn)             |                                 |
+                   IREF -> bias_mirror -VBN VBC-+--> ota, trim_dac, comparator                          |
+                                             trim_dac <- TRIM[5:0] -+   comparator <-------------------+
                                                                     |     | SWAP STROBE       CMP
                                              cal_ctrl (SystemVerilog) <---+-------------------+
 ```
 
+The unit current array (dac_array) is the matching core and the one drawn block: 32 cascoded NMOS
+sources, each in two halves placed point-symmetric about the array's centre, inside a ring of dummies
+and under a metal4 VSS plate, drawn by the klayout.db script layout/dac_array.py. Its registers,
+make-before-break drivers and switch pairs (dac_switches) stay schematic. The level above must tie
+VSS to the plate along the array's top edge, where the rail arithmetic assumes its feed; VBN, VBC and
+C0 to C31 leave on metal2 at the bottom edge, which faces the switches.
+
+![the drawn unit current array](docs/dac_array.png)
+
+## Power-up sequence
+
+Supply, IREF and CLK come up together: IREF may ramp with the supply, and reset (rst_n, active low)
+may be released as the supply ramp ends. The calibration then waits 16 cycles, runs its two searches
+and raises done 139 clock cycles after the release; the modulator leaves mid-scale on done. The
+powerup bench holds this sequence at every corner (a 1 us ramp of supply and IREF, reset released at
+its end); the other whole-circuit benches release reset 1 us after the ramp ends.
+
 ## Results
 
-All rows judged on the schematic (the array is not drawn yet), from the CI run of `make test` on a
-clean clone: `signoff run signoff/houvex.toml`, which left build/signoff/houvex/spec/table.md. Worst
-is the worst value over the corners (tt; ss_cold: ss, 1.71 V, -40 C; ff_hot: ff, 1.89 V, 85 C) and
-mismatch runs the row names.
+From the CI run on a clean clone of commit ad33d9c with an empty HOME (`bash .ci/run`, which runs
+`make test`): `signoff run` on signoff/dac_array.toml and signoff/houvex.toml, which left
+build/signoff/NAME/spec/table.md. Every whole-circuit row runs with the
+unit current array extracted from its layout (capacitance only, build/signoff/houvex/netlists/dac_array.spice)
+and every other block on its schematic; signoff's table prints such a row as "met on the schematic".
+Worst is the worst value over the corners (tt; ss_cold: ss, 1.71 V, -40 C,
+resistors and capacitors high; ff_hot: ff, 1.89 V, 85 C, low) and the mismatch runs the row names.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| residual offset after calibration | at most 2 mV | 0.318 mV | tt | met |
-| residual offset, 30 mismatch runs at tt | at most 2 mV | 0.642 mV | tt, run 21 | met |
+| residual offset after calibration | at most 2 mV | 0.709 mV | ss_cold | met |
+| residual offset, 30 mismatch runs at tt | at most 2 mV | 0.609 mV | tt sample 14 | met |
 | cycles from reset release to done | at most 160 | 139 | every corner | met |
-| offset before calibration, 30 runs at tt | reported | -2.48 to 2.06 mV | tt | reported |
-| residual offset at the corners (stretch) | at most 0.5 mV | 0.318 mV | tt | met (stretch) |
-| residual offset, 30 runs (stretch) | at most 0.5 mV | 0.642 mV | tt, run 21 | missed (stretch, gates nothing) |
-| unit current spread, 30 runs at ss_cold | at most 0.5 % | 0.448 % | ss_cold, run 14 | met on the schematic; extraction not built |
-| INL at typical | at most 0.25 LSB | 0.0035 LSB | tt | met |
-| INL at every corner | at most 0.5 LSB | 0.012 LSB | ff_hot | met |
-| tone SNDR at -3 dBFS, transistors, typical | at least 59 dB | 62.8 dB | tt | met |
-| tone SNDR at -3 dBFS, transistors, every corner | at least 57 dB | 62.4 dB | ff_hot | met |
-| power at typical | at most 8 mW | 4.31 mW | tt | met |
-| amplifier phase margin, differential loop | at least 55 deg | 68.1 deg | ff_hot | met |
-| amplifier phase margin, common-mode loop | at least 55 deg | 69.9 deg | ff_hot | met |
-| filter start-up from the latched low state (own row) | at least 0.8 V | 0.846 V | ss_cold | met |
-| array switching spread with lines skewed over 20 ns (own row) | at most 200 ps | 162 ps | ss_cold | met |
+| offset before calibration, 30 runs at tt | reported | -1.8 to 2.26 mV | tt | reported |
+| residual offset (stretch), corners and 30 runs | at most 0.5 mV | 0.709 mV (3 of 33 runs over) | | missed (stretch, gates nothing) |
+| unit current spread, extracted array alone, 30 runs at ss_cold (signoff/dac_array.toml) | at most 0.5 % | 0.279 % | ss_cold sample 3 | met |
+| unit current spread, whole circuit with the array extracted, 30 runs at ss_cold | at most 0.5 % | 0.284 % | ss_cold sample 14 | met |
+| INL at typical | at most 0.25 LSB | 0.000932 LSB | tt | met |
+| INL at every corner | at most 0.5 LSB | 0.00508 LSB | ff_hot | met |
+| tone SNDR at -3 dBFS, transistors, typical | at least 59 dB | 62.3 dB | tt | met |
+| tone SNDR at -3 dBFS, transistors, every corner | at least 57 dB | 60.8 dB | ss_cold | met |
+| power at typical | at most 8 mW | 4.33 mW | tt | met |
+| amplifier phase margin, differential loop, codes 1, 16 and 31 | at least 55 deg | 67.3 deg | ff_hot | met |
+| amplifier phase margin, common-mode loop, codes 1, 16 and 31 | at least 55 deg | 67.2 deg | ff_hot | met |
 | SNDR on the model, model agreement | 57 dB, 0.1 LSB | | | model not built (signoff/pending) |
 | logic bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack 0 | | | not built (signoff/pending) |
 
-The spectrum below is from an earlier run of the tone bench at tt on the same circuit (62.7 dB, H2
--70.2 dBc, H3 -69.2 dBc; docs/tone_spectrum_tt.png, made by benches/plot_tone.py from that run's
-record).
+The project's own rows, each from a case found in review or at a crossing:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| startup_cm: filter output common mode after release from the held low state and after a 1 ms supply ramp | at least 0.8 V | 0.847 V | ss_cold |
+| startup_cm_low_supply: the same at ff_hot with 1.71 V | at least 0.8 V | 0.861 V | ff_hot, 1.71 V |
+| array_skew: spread of the switching instants, data lines skewed over 20 ns | at most 200 ps | 165 ps | ss_cold |
+| trim_range, trim_range_cold_low_res: trim DAC half range | at least 14 mV | 16.2 mV, 15.3 mV at ff_hot, -40 C, 1.71 V | ff_hot |
+| trim_zero: trim at code 32 | within 0.05 LSB | 0.0208 LSB | ss_cold |
+| comparator_offset: sigma of the trip point, 30 runs at tt | at most 1 mV | 0.795 mV | tt |
+| comparator_decide, comparator_swap, comparator_noise | 10 ns, 1, 0.15 mV | 0.829 ns, 1, 0.0831 mV (a .noise estimate) | ss_cold, every corner, ff_hot |
+| calpath_residual, calpath_cycles, calpath_sat: logic, comparator and trim DAC around a filter stand-in with 7 mV of offset | 1.25 mV, 160, 0 | 0.215 mV, 139, 0 | ff_hot |
+| bias_ibota: the amplifier's bias current | 19.8 to 20.2 uA | 19.90 to 20.11 uA | every corner |
+| powerup_residual, powerup_cycles: IREF ramping with the supply, reset released as the ramp ends | 2 mV, 160 | 0.709 mV, 139 | ss_cold |
+| powerup_vbn_short: VBN's final value less its value at the first strobe | reported | -9.5 to -8.2 mV (VBN a little above its final value) | every corner |
+| unit_floor: unit spread of a run without mismatch at ss_cold | at most 0.05 % | 8.15e-07 % | ss_cold |
+| unit_repeat: two readings of element 0 in each of the 30 unit runs | at most 0.03 % | 8.02e-05 % | ss_cold |
+| cal_repeat: two successive readings of the residual | at most 0.1 mV | 1.4e-05 mV | ss_cold |
+
+The drawn array is 110.7 by 105.9 um (11,720 um2) and passes KLayout's and Magic's DRC and the LVS
+match; the crossings of the supply, temperature and process ranges are in docs/crossings.md, and the
+simulator's floor under each judged figure is recorded in docs/design-notes.md (section Numerical
+floor).
+
+The spectrum below is from `make main` on a clean clone of commit f24d6e4 with an empty HOME, the
+whole circuit at tt with the array extracted: 62.3 dB, H2 -72.6 dBc, H3 -69.6 dBc (docs/tone_spectrum_tt.png,
+made by benches/plot_tone.py from that run's record; the run took 22 minutes with its set-up).
 
 ![tone spectrum at typical](docs/tone_spectrum_tt.png)
 
-CI takes about 35 minutes on 8 cores, 27 of them in the sign-off's spec check, where the three tone
-runs (about 14 minutes each) and the 33 calibration runs (about 2 minutes each) dominate. This is
-over the 30 minutes the architecture aims at.
+CI took 54.8 minutes on 8 cores and 294 CPU-minutes (user and system time of `.ci/run` in that run),
+3193 s of it in the houvex spec check, while the crossings and a long reference simulation shared the
+machine for part of it. An earlier run of nearly the same tree on a clean clone (f24d6e4, whose
+comparator rows still ran the whole comparator bench 30 times), with less else running, took 41.5
+minutes and 252 CPU-minutes. Both are over the 30 minutes and 200 CPU-minutes aimed at, and a 2-core
+machine would need about 125 minutes or more, over CI's 120. The 33 calibration runs take about 130
+CPU-minutes (docs/design-notes.md, CI over its budget).
 
 ## Use
 
-Two commands, from the project's root after the set-up below:
+Two commands, from the project's root:
 
     make main     # the tone through the whole circuit at typical; spectrum in build/main/tone_spectrum.png
     make test     # pytest, then signoff run on every configuration in signoff/
 
-`make test` is the test command that CI runs (`.ci/run` installs the Python packages first). Its
-last line is signoff's verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-check that failed stands in signoff/pending, the list of rows not met and parts not built yet.
+Both first check that the tools below are on PATH and stop with a message naming the one that is
+missing, then make a virtual environment in build/venv with the project's Python packages (numpy,
+pytest, matplotlib), so nothing needs to be installed by hand beyond the tools. `make test` is the
+test command that CI runs. Its last line is signoff's verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every check that failed stands in signoff/pending, the list of rows not met
+and parts not built yet.
+
+Other targets: `make layout` builds build/gds/dac_array.gds, `make layout-png` draws docs/dac_array.png
+from it, `make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges and writes docs/crossings.md, and `make trim-edges` runs the calibration path with the offsets
+at plus and minus three sigma at ff_hot.
 
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command; `signoff help`), ngspice with XSPICE
-and d_cosim, Icarus Verilog, GNU make and Python 3.10 or newer, and the SKY130 kit under $PDK_ROOT.
-Python packages: numpy, pytest, and matplotlib for the spectrum plot (`pip install -e '.[test,plot]'`).
+and d_cosim, Icarus Verilog, KLayout, Magic and Netgen, GNU make and Python 3.10 or newer with its
+venv module, and the SKY130 kit under $PDK_ROOT.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| spice/ | one block a file: dac_unit, dac_array, bias_mirror, ota, lpf, trim_dac, comparator, houvex |
+| spice/ | one block a file: dac_array, dac_switches, bias_mirror, ota, lpf, trim_dac, comparator, houvex |
+| layout/ | dac_array.py, the array's klayout.db script, and plot_array.py for its picture |
 | rtl/ | cal_ctrl.sv, the calibration logic |
-| benches/ | ngspice decks and their post-processing scripts |
+| benches/ | ngspice decks, their post-processing scripts and the crossings script |
 | python/houvex/ | modulator, DWA, bench patterns, SNDR and static-level measurements |
 | tests/ | pytest tests; faults/ holds the planted faults, applied to a copy by signoff |
-| signoff/ | houvex.toml, the locked limits and the pending list |
-| docs/ | design notes and the review table |
+| signoff/ | houvex.toml and dac_array.toml, the locked limits, the pending list, crossings/ for `make crossings` |
+| mk/ | make fragments: set-up, logic, layout, crossings |
+| docs/ | design notes, the review table, the crossings and the PNG plots |

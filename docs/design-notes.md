@@ -213,9 +213,11 @@ mirror's lvt leg (the floor is the simulator's, not the circuit's).
 | inl, tt | no mismatch | 0.00095 LSB | 0.00095 LSB at reltol 1e-6, no bypass (318 s) | levels within 0.06 uV (147 uV with the old bypass) |
 | cal, tt | run 22 | 0.019 mV, code 29 | 0.047 mV, code 29, reltol 1e-6, no bypass | 0.028 mV |
 | cal, tt | run 21 | 0.050 mV, code 27 | 0.528 mV, code 26, reltol 1e-6, no bypass (34 min) | one trim step: a marginal decision |
-| tone, tt | run 1 | 62.99 dB (bypass on, 945 s) | 63.08 dB with bypass off (1228 s); TONE_REF | 0.09 dB |
+| tone, tt | run 1 | 62.99 dB (bypass on, 945 s) | 62.82 dB at reltol 1e-5 without bypass (79 min); 63.08 dB without bypass at the bench's reltol (1228 s) | 0.17 dB |
 
-The tone keeps device bypass: without it the run takes 30 % longer for 0.09 dB.
+The tone keeps device bypass: without it the run takes 30 % longer and moves the figure by 0.09 dB. A
+tone run at reltol 1e-6 without bypass was stopped unfinished after about two hours, so the tone's
+reference is the reltol 1e-5 run.
 
 **ngspice's stop and resume.** `stop at $&var` is a syntax error (`stop when time > $&var` works), and a
 `resume` after the run has ended silently starts a new run from zero and overwrites the first. The cal
