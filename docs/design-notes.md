@@ -272,7 +272,7 @@ transient operating point that takes over leaves the array's latches at code 0 f
 bench voids the run (docs/crossings.md). The starting points do not yet follow the uncascoded PMOS
 leg there; the case stands in signoff/pending.
 
-**CI over its budget.** A CI run on a clean clone took 41 minutes on 8 cores and about 250 CPU-minutes,
+**CI over its budget.** A CI run on a clean clone of f24d6e4 took 41 minutes on 8 cores and about 250 CPU-minutes,
 against the 30 minutes and 200 CPU-minutes aimed at. The 33 calibration runs take about 130 of them:
 the whole circuit with the array rotating at mid-scale costs about 1.1 s of CPU a clock cycle without
 device bypass, and a run simulates 213 cycles (4 minutes). Bypass through the search is no cheaper and
