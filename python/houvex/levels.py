@@ -58,6 +58,17 @@ def inl_lsb(levels):
     return float(np.max(np.abs(levels - line)) / lsb)
 
 
+def one_hot_levels(levels):
+    """The 32 one-element levels as an array, and their mean, which must be negative."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (ELEMENTS,) or not np.all(np.isfinite(levels)):
+        raise ValueError(f"need {ELEMENTS} finite levels, got shape {levels.shape}")
+    mean = float(np.mean(levels))
+    if mean >= 0:
+        raise ValueError("one element on the positive side must give a negative level")
+    return levels, mean
+
+
 def unit_sigma_pct(levels):
     """Spread of the 32 unit currents over their mean, in percent, from one-element levels.
 
@@ -65,12 +76,7 @@ def unit_sigma_pct(levels):
     so Vd_k = R2 S (-15/16 + e_k/16) for I_k = (S/32)(1 + e_k): the relative spread is
     15 std(Vd) / |mean(Vd)|. The filter's offset moves the mean by under 1 % of itself.
     """
-    levels = np.asarray(levels, dtype=float)
-    if levels.shape != (ELEMENTS,) or not np.all(np.isfinite(levels)):
-        raise ValueError(f"need {ELEMENTS} finite levels, got shape {levels.shape}")
-    mean = float(np.mean(levels))
-    if mean >= 0:
-        raise ValueError("one element on the positive side must give a negative level")
+    levels, mean = one_hot_levels(levels)
     return 100 * 15 * float(np.std(levels, ddof=1)) / abs(mean)
 
 
@@ -79,14 +85,9 @@ def unit_repeat_pct(levels, first, again):
 
     On the scale of unit_sigma_pct, a change dV of one element's level is 15 dV / |mean(Vd)|.
     """
-    levels = np.asarray(levels, dtype=float)
-    if levels.shape != (ELEMENTS,) or not np.all(np.isfinite(levels)):
-        raise ValueError(f"need {ELEMENTS} finite levels, got shape {levels.shape}")
+    _, mean = one_hot_levels(levels)
     if not (math.isfinite(first) and math.isfinite(again)):
         raise ValueError("the two readings must be finite")
-    mean = float(np.mean(levels))
-    if mean >= 0:
-        raise ValueError("one element on the positive side must give a negative level")
     return 100 * 15 * abs(again - first) / abs(mean)
 
 
