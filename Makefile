@@ -16,11 +16,11 @@ patterns: $(PATTERNS)/static.inc $(PATTERNS)/onehot.inc $(PATTERNS)/midscale.inc
 
 $(PATTERNS)/static.inc: python/houvex/patterns.py python/houvex/dwa.py | $(VENV_DONE)
 	mkdir -p $(PATTERNS)
-	PYTHONPATH=python $(PYTHON) -m houvex.patterns static --settle 20 --out $@
+	PYTHONPATH=python $(PYTHON) -m houvex.patterns static --settle 10 --out $@
 
 $(PATTERNS)/onehot.inc: python/houvex/patterns.py python/houvex/dwa.py | $(VENV_DONE)
 	mkdir -p $(PATTERNS)
-	PYTHONPATH=python $(PYTHON) -m houvex.patterns onehot --settle 20 --out $@
+	PYTHONPATH=python $(PYTHON) -m houvex.patterns onehot --settle 10 --out $@
 
 $(PATTERNS)/midscale.inc: python/houvex/patterns.py python/houvex/dwa.py | $(VENV_DONE)
 	mkdir -p $(PATTERNS)

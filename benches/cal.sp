@@ -12,16 +12,24 @@ vrst rstn_src 0 PWL(0 0 2.01u 0 2.0102u {vdd})
 rrst rstn_src rstn_in 50
 
 .save v(outp) v(outn) v(done) v(sat) v(vdda) v(vref) i(vdda)
-* device bypass for the start-up alone: bypassed bias devices leave the output wandering by 0.3 mV,
-* as much as a decision's margin; the logic's xspice ports would otherwise cut trtol to 1
-.option xtrtol=7 klu bypass=1
+* two settings, each where it serves: up to done, device bypass and chgtol 1e-13, which leave the
+* comparator's input within 0.05 mV of a run without them at every strobe, under the comparator's own
+* noise (the mid-scale halves share vbn, so its bypass error cancels); from done on, where the
+* residual is read, no bypass, the default chgtol and reltol 1e-4, which reads within 0.003 mV of
+* reltol 1e-6 (1e-3 read 0.05 to 0.1 mV off). xtrtol: the logic's xspice ports would otherwise cut
+* trtol to 1
+.option xtrtol=7 klu bypass=1 chgtol=1e-13
 .tran 1n 10.65u 0 25n uic
 .control
-stop when time > 2.0u
+stop when v(done) > 0.8
 run
-delete all
-option bypass=0
-resume
+* a run whose done never rose has ended here: a further resume would start it again from zero
+let tnow = time[length(time) - 1]
+if tnow < 10.6u
+  delete all
+  option bypass=0 chgtol=1e-14 reltol=1e-4
+  resume
+end
 let vd = v(outp) - v(outn)
 let pa = -i(vdda) * v(vdda)
 meas tran before avg vd from=1.6u to=2.0u

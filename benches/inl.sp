@@ -4,17 +4,39 @@ Houvex static linearity: 33 thermometer codes through the whole circuit
 .include $ROOT/benches/dut.inc
 .include $ROOT/benches/hold.inc
 
-* supply ramp from zero: six lead steps give start-up and the vbn filter time to settle
+* supply ramp from zero: eleven lead steps give start-up and the vbn filter time to settle
 vdda vdda 0 PWL(0 0 1u {vdd})
 
 .save v(outp) v(outn)
-* no device bypass: bypassed bias devices leave vbn up to 0.1 mV off and the levels wandering
-* by 0.5 mV; a 50 ns step limit in place of 20 ns buys the time back on the static steps
-.option klu bypass=0
-.tran 1n 39u 0 50n uic
+* device bypass for the start-up alone: bypassed bias devices leave vbn up to 0.14 mV off and the
+* levels wandering by 0.5 mV, so it ends at 3 us and vbn's 0.26 us settles that 3 us before the
+* first reading
+.option klu bypass=1
+.tran 1n 22u 0 50n uic
 .control
 set wr_singlescale
+stop when time > 3u
 run
+delete all
+option bypass=0
+* a looser charge tolerance over each code's edges, 5 ns before its data change to 10 ns after its
+* clock pulse, saves the time points that step control rejects there; the levels are read 440 ns
+* later at the default tolerances
+let k = 11
+while k < 44
+  let t0 = k * 500e-9 - 5e-9
+  let t1 = k * 500e-9 + 60e-9
+  stop when time > $&t0
+  resume
+  delete all
+  option chgtol=1e-11 trtol=30
+  stop when time > $&t1
+  resume
+  delete all
+  option chgtol=1e-14 trtol=7
+  let k = k + 1
+end
+resume
 wrdata inl.txt v(outp)-v(outn)
 .endc
 .end

@@ -14,12 +14,22 @@ vrst rstn_src 0 PWL(0 0 1.01u 0 1.0102u {vdd})
 rrst rstn_src rstn_in 50
 
 .save v(outp) v(outn) v(done) v(strobe) v(vref) v(xdut.vbn)
-* no device bypass: it leaves vbn 0.1 mV off and the output wandering by 0.3 mV, as large as a
-* decision's margin; xtrtol because the logic's xspice ports would otherwise cut trtol to 1
-.option xtrtol=7 klu bypass=0
+* as in the cal bench: the ramp and the search with device bypass and chgtol 1e-13, which leave the
+* comparator's input within 0.05 mV of a run without them (vbn about 0.1 mV off, common to both
+* halves); from done on, where the residual is read, no bypass, the default chgtol and reltol 1e-4.
+* xtrtol: the logic's xspice ports would otherwise cut trtol to 1
+.option xtrtol=7 klu bypass=1 chgtol=1e-13
 .tran 1n 9.05u 0 25n uic
 .control
+stop when v(done) > 0.8
 run
+* a run whose done never rose has ended here: a further resume would start it again from zero
+let tnow = time[length(time) - 1]
+if tnow < 9.0u
+  delete all
+  option bypass=0 chgtol=1e-14 reltol=1e-4
+  resume
+end
 let vd = v(outp) - v(outn)
 let half = mean(v(vref)) / 2
 meas tran tdone when v(done)=$&half rise=1

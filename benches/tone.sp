@@ -11,10 +11,10 @@ rrst rstn_src rstn_in 50
 
 * the modulator leaves mid-scale at word 181, after done; the record is the last 1024 words
 .save v(outp) v(outn) v(done) v(vref)
-* klu and device bypass for speed: its 0.3 mV level wander moved one mismatch draw's sndr by 0.1 dB
-* (62.99 against 63.08 dB without bypass, at tt) in three quarters of the time; the logic's xspice
-* ports would otherwise cut trtol to 1
-.option xtrtol=7 klu bypass=1
+* klu, device bypass and chgtol 1e-13 for speed (the latches' small charges take longer steps after
+* each edge): 62.39 dB at tt without mismatch against 62.86 dB at reltol 1e-5 without bypass; the
+* logic's xspice ports would otherwise cut trtol to 1
+.option xtrtol=7 klu bypass=1 chgtol=1e-13
 .tran 1n 61.851u 0 10n uic
 .control
 set wr_singlescale

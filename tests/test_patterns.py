@@ -136,10 +136,14 @@ def test_static_file(tmp_path):
 
     clock = edges(sources["clk"][1])
     lead = patterns.LEAD_STEPS
-    assert len(clock) == 2 * (lead + 33)
+    assert len(clock) == 2 * (1 + 33)
+    loaded = patterns.start_ps(4, settle)
+    assert loaded >= patterns.RAMP_PS > patterns.start_ps(3, settle)
+    assert clock[:2] == [(loaded + PERIOD // 2, True), (loaded + PERIOD, False)]
     starts = [patterns.start_ps(k + lead, settle) for k in range(33)]
-    assert clock[2 * lead::2] == [(start + PERIOD // 2, True) for start in starts]
-    assert clock[2 * lead + 1::2] == [(start + PERIOD, False) for start in starts]
+    assert clock[2::2] == [(start + PERIOD // 2, True) for start in starts]
+    assert clock[3::2] == [(start + PERIOD, False) for start in starts]
+    assert lines_at(sources, [loaded + PERIOD // 2]).sum() == 0
 
     after_pulse = [start + PERIOD + EDGE for start in starts]
     end_of_step = [start + settle * PERIOD - 1 for start in starts]
@@ -158,6 +162,21 @@ def test_onehot_file(tmp_path):
     taken = lines_at(sources, times)
     assert np.array_equal(taken[:32], np.eye(32, dtype=np.uint8))
     assert np.array_equal(taken[32], taken[0])
+
+
+def test_lead_must_outlast_the_ramp(tmp_path):
+    with pytest.raises(ValueError):
+        patterns.write_static(tmp_path / "static.inc", 1)
+
+
+@pytest.mark.parametrize("deck", ["unit.sp", "inl.sp"])
+def test_static_benches_follow_the_patterns(deck):
+    text = (Path(__file__).parents[1] / "benches" / deck).read_text()
+    step_ns = patterns.DEFAULT_SETTLE * PERIOD // 1000
+    steps = patterns.LEAD_STEPS + 33
+    assert f".tran 1n {steps * step_ns // 1000}u " in text
+    assert f"let k = {patterns.LEAD_STEPS}\n" in text and f"while k < {steps}\n" in text
+    assert f"k * {step_ns}e-9" in text
 
 
 def test_step_times():

@@ -11,9 +11,11 @@ from houvex.modulator import MID_SCALE, modulate, sine_words
 PERIOD_PS = 50_000
 EDGE_PS = 200
 SOURCE_OHMS = 50
-DEFAULT_SETTLE = 20
-# six: at ss_cold the start-up leaves the level 31 uV off after five
-LEAD_STEPS = 6
+DEFAULT_SETTLE = 10
+# eleven of 500 ns: the start-up settles with vbn's 0.26 us and leaves the level 0.3 uV off after 5 us
+LEAD_STEPS = 11
+# the static benches ramp the supply over their first microsecond
+RAMP_PS = 1_000_000
 POINTS_PER_LINE = 6
 
 
@@ -149,15 +151,36 @@ def with_lead(steps):
     return np.vstack([steps[:1]] * LEAD_STEPS + [steps])
 
 
+def write_lead_include(path, steps, settle, note):
+    """The static kinds' include file: the lead, then `steps`, each `settle` periods long.
+
+    The clock pulses once a step as clock_points does, but only once in the lead, in its first step
+    after the supply ramp, which takes the first code; more lead pulses would take the same code
+    again and only cost simulation time.
+    """
+    lines = with_lead(steps)
+    loaded = -(-RAMP_PS // start_ps(1, settle))
+    if loaded >= LEAD_STEPS:
+        raise ValueError(f"a lead of {LEAD_STEPS} steps of {settle} periods ends within the supply ramp")
+    points = [(0, 0)]
+    for k in [loaded, *range(LEAD_STEPS, len(lines))]:
+        rise = start_ps(k, settle) + PERIOD_PS // 2
+        fall = start_ps(k, settle) + PERIOD_PS
+        points += [(rise, 0), (rise + EDGE_PS, 1), (fall, 1), (fall + EDGE_PS, 0)]
+    text = [f"* {note}\n", pwl_source("clk", "clk", points)]
+    text += [pwl_source(f"d{j}", f"d{j}", data_points(lines[:, j], settle)) for j in range(ELEMENTS)]
+    Path(path).write_text("".join(text))
+
+
 def write_static(path, settle=DEFAULT_SETTLE):
-    write_include(path, with_lead(static_codes()), settle,
-                  note=f"static codes 0..32 after {LEAD_STEPS} lead steps, {settle} periods each")
+    write_lead_include(path, static_codes(), settle,
+                       note=f"static codes 0..32 after {LEAD_STEPS} lead steps, {settle} periods each")
 
 
 def write_onehot(path, settle=DEFAULT_SETTLE):
-    write_include(path, with_lead(onehot()), settle,
-                  note=f"one element at a time, element 0 again last, after {LEAD_STEPS} lead steps, "
-                  f"{settle} periods each")
+    write_lead_include(path, onehot(), settle,
+                       note=f"one element at a time, element 0 again last, after {LEAD_STEPS} lead "
+                       f"steps, {settle} periods each")
 
 
 def positive(text):

@@ -219,6 +219,57 @@ The tone keeps device bypass: without it the run takes 30 % longer and moves the
 tone run at reltol 1e-6 without bypass was stopped unfinished after about two hours, so the tone's
 reference is the reltol 1e-5 run.
 
+**Recorded comparisons at the present settings** (the settings of the notes below; `signoff sim` or
+the same deck by hand, on the circuit with the lvt bias leg and the extracted array).
+
+| bench | run | bench's setting | tight | difference |
+|---|---|---|---|---|
+| unit, ss_cold | no mismatch | spread 7.6e-5 %, repeat 3.6e-4 % | 8.0e-6 %, 4.5e-5 % at reltol 1e-5, no bypass (190 s) | levels within 0.14 uV |
+| unit, ss_cold | run 1 | 0.24738 %, repeat 7.8e-4 % | 0.24748 %, 3.3e-4 % at reltol 1e-5, no bypass (181 s) | 0.0001 %; levels within 1.04 uV |
+| inl, tt | no mismatch | 0.000939 LSB | 0.000969 LSB at reltol 1e-5, no bypass (172 s) | levels within 4.1 uV |
+| cal, tt | run 22 | 0.152 mV | 0.149 mV at reltol 1e-6, no bypass (34 min) | 0.003 mV |
+| cal, tt | run 3 | 0.105 mV | 0.107 mV at reltol 1e-6, no bypass (36 min) | 0.002 mV |
+| tone, tt | no mismatch | 62.39 dB (bypass, chgtol 1e-13, 598 s of analysis) | 62.86 dB at reltol 1e-5, no bypass | 0.47 dB |
+
+**Tone bench over its run budget.** Three tone runs took 16 to 21 minutes each under CI's load. Fix:
+chgtol 1e-13 with the device bypass it had, about 600 s of analysis at tt under a load of five runs in
+place of about 800 s. Across the settings tried the figure moved by up to 0.5 dB (62.39 to 62.49 dB at
+tt, 61.8 to 62.3 dB at ss_cold): a 1024-word record carries that much of the simulator's error, and
+the bench's setting sits 0.47 dB from reltol 1e-5 without bypass, just inside the 0.5 dB allowed.
+
+**A marginal decision read as bypass's error.** An earlier note here said that device bypass through
+the search moves the loaded code (0.66 mV in place of 0.004 mV at tt). At tt without mismatch the
+offset sits about 0.01 mV from the first decision's threshold, so any change of setting can flip that
+run; ss_cold and ff_hot without mismatch sit within 0.2 mV of a threshold too. It was a marginal
+decision, not bypass's error.
+
+**Cal and powerup benches over their run budget.** A cal run took 165 s of CPU on an idle core and
+about 4.5 minutes under CI's load; the 139 cycles of search alone cost 128 s without bypass. Each clock
+edge takes about 22 time points at about 4.5 Newton iterations, each evaluating about 1270 transistors.
+Fix: device bypass and chgtol 1e-13 up to done, then no bypass, the default chgtol and reltol 1e-4 for
+the reading. On run 22 at tt the comparator's input at every strobe (40 ns after each rising edge)
+stayed within 0.046 mV (0.015 mV rms) of the same run without bypass and at the default chgtol, under
+the comparator's own noise of 0.065 mV rms: the two halves of the mid-scale alternation share VBN, so
+the bias error that bypass leaves cancels in the differential output (the unit bench's one-hot
+levels do not cancel it). Runs 1, 2, 14 and 22 load the codes they loaded before. Run 3 moved from
+0.455 to 0.105 mV, and reltol 1e-6 without bypass gives 0.107 mV: the old setting was the one off.
+The reading at reltol 1e-3 was 0.05 to 0.1 mV off reltol 1e-6 (runs 22 and 3), at 1e-4 within
+0.003 mV. Not used: chgtol 1e-12 (moved offset_before by 0.1 to 0.3 mV), xtrtol 15 (flipped run 22's
+decision), reltol 1e-4 with bypass through the search (slower than no bypass). A cal run now takes
+about 140 s under a load of five runs.
+
+**Static benches over their run budget.** The edges cost the time, not the settling: about 350 of a
+code's 390 Newton iterations fall within 60 ns of its data change and clock pulse, and the six lead
+pulses cost as much as six codes. Fix: 10 settling periods in place of 20, one clock pulse in the lead
+(after the supply ramp) in a lead of eleven 500 ns steps, bypass only until 3 us (VBN then settles
+with its 0.26 us for 3 us before the first reading), and chgtol 1e-11 with trtol 30 from 5 ns before
+each data change to 10 ns after its clock pulse, the levels read 440 ns later at the default
+tolerances. The unit run takes 0.66 and the inl run 0.74 of their old time (about 30 and 33 s on an
+idle core). Not used: bypass over the edges (windows of 25 to 120 ns left the levels 0.1 to 0.25 mV
+off 450 ns later, VBN again), reltol 1e-2 over the edges (repeat 0.021 %), a clock idling high (3 to
+15 % saved, levels moved by up to 1 uV), a 100 ns step limit, itl4 30 and Gear (same or more
+iterations).
+
 **ngspice's stop and resume.** `stop at $&var` is a syntax error (`stop when time > $&var` works), and a
 `resume` after the run has ended silently starts a new run from zero and overwrites the first. The cal
 bench stops once, at reset, turns bypass off and resumes; ngspice copies the options again on resume.
