@@ -14,9 +14,8 @@ vrst rstn_src 0 PWL(0 0 1.01u 0 1.0102u {vdd})
 rrst rstn_src rstn_in 50
 
 .save v(outp) v(outn) v(done) v(strobe) v(vref) v(xdut.vbn)
-* as in the cal bench: the ramp and the search with device bypass and chgtol 1e-13, which leave the
-* comparator's input within 0.05 mV of a run without them (vbn about 0.1 mV off, common to both
-* halves); from done on, where the residual is read, no bypass, the default chgtol and reltol 1e-4.
+* as in the cal bench: the ramp and the search with device bypass and chgtol 1e-13 (its floor in the
+* mismatch runs is open: docs/design-notes.md); from done on, where the residual is read, no bypass, the default chgtol and reltol 1e-4.
 * xtrtol: the logic's xspice ports would otherwise cut trtol to 1
 .option xtrtol=7 klu bypass=1 chgtol=1e-13
 .tran 1n 9.05u 0 25n uic

@@ -45,7 +45,7 @@ its end); the other whole-circuit benches release reset 1 us after the ramp ends
 
 ## Results
 
-From the CI run on a clean clone of commit ad33d9c with an empty HOME (`bash .ci/run`, which runs
+From the CI run on a clean clone of commit e408f3f with an empty HOME (`bash .ci/run`, which runs
 `make test`): `signoff run` on signoff/dac_array.toml and signoff/houvex.toml, which left
 build/signoff/NAME/spec/table.md. Every whole-circuit row runs with the
 unit current array extracted from its layout (capacitance only, build/signoff/houvex/netlists/dac_array.spice)
@@ -55,17 +55,17 @@ resistors and capacitors high; ff_hot: ff, 1.89 V, 85 C, low) and the mismatch r
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| residual offset after calibration | at most 2 mV | 0.709 mV | ss_cold | met |
-| residual offset, 30 mismatch runs at tt | at most 2 mV | 0.609 mV | tt sample 14 | met |
+| residual offset after calibration | at most 2 mV | 0.615 mV | tt | met |
+| residual offset, 30 mismatch runs at tt | at most 2 mV | 1.06 mV | tt sample 30 | met; floor in the mismatch runs not yet shown (docs/design-notes.md, Open) |
 | cycles from reset release to done | at most 160 | 139 | every corner | met |
-| offset before calibration, 30 runs at tt | reported | -1.8 to 2.26 mV | tt | reported |
-| residual offset (stretch), corners and 30 runs | at most 0.5 mV | 0.709 mV (3 of 33 runs over) | | missed (stretch, gates nothing) |
+| offset before calibration, 30 runs at tt | reported | -1.79 to 2.25 mV | tt | reported |
+| residual offset (stretch), corners and 30 runs | at most 0.5 mV | 1.06 mV (9 of 33 runs over) | | missed (stretch, gates nothing) |
 | unit current spread, extracted array alone, 30 runs at ss_cold (signoff/dac_array.toml) | at most 0.5 % | 0.279 % | ss_cold sample 3 | met |
-| unit current spread, whole circuit with the array extracted, 30 runs at ss_cold | at most 0.5 % | 0.284 % | ss_cold sample 14 | met |
-| INL at typical | at most 0.25 LSB | 0.000932 LSB | tt | met |
+| unit current spread, whole circuit with the array extracted, 30 runs at ss_cold | at most 0.5 % | 0.283 % | ss_cold sample 14 | met |
+| INL at typical | at most 0.25 LSB | 0.000939 LSB | tt | met |
 | INL at every corner | at most 0.5 LSB | 0.00508 LSB | ff_hot | met |
-| tone SNDR at -3 dBFS, transistors, typical | at least 59 dB | 62.3 dB | tt | met |
-| tone SNDR at -3 dBFS, transistors, every corner | at least 57 dB | 60.8 dB | ss_cold | met |
+| tone SNDR at -3 dBFS, transistors, typical | at least 59 dB | 62.4 dB | tt | met |
+| tone SNDR at -3 dBFS, transistors, every corner | at least 57 dB | 62.2 dB | ff_hot | met |
 | power at typical | at most 8 mW | 4.33 mW | tt | met |
 | amplifier phase margin, differential loop, codes 1, 16 and 31 | at least 55 deg | 67.3 deg | ff_hot | met |
 | amplifier phase margin, common-mode loop, codes 1, 16 and 31 | at least 55 deg | 67.2 deg | ff_hot | met |
@@ -85,11 +85,11 @@ The project's own rows, each from a case found in review or at a crossing:
 | comparator_decide, comparator_swap, comparator_noise | 10 ns, 1, 0.15 mV | 0.829 ns, 1, 0.0831 mV (a .noise estimate) | ss_cold, every corner, ff_hot |
 | calpath_residual, calpath_cycles, calpath_sat: logic, comparator and trim DAC around a filter stand-in with 7 mV of offset | 1.25 mV, 160, 0 | 0.215 mV, 139, 0 | ff_hot |
 | bias_ibota: the amplifier's bias current | 19.8 to 20.2 uA | 19.90 to 20.11 uA | every corner |
-| powerup_residual, powerup_cycles: IREF ramping with the supply, reset released as the ramp ends | 2 mV, 160 | 0.709 mV, 139 | ss_cold |
-| powerup_vbn_short: VBN's final value less its value at the first strobe | reported | -9.5 to -8.2 mV (VBN a little above its final value) | every corner |
-| unit_floor: unit spread of a run without mismatch at ss_cold | at most 0.05 % | 8.15e-07 % | ss_cold |
-| unit_repeat: two readings of element 0 in each of the 30 unit runs | at most 0.03 % | 8.02e-05 % | ss_cold |
-| cal_repeat: two successive readings of the residual | at most 0.1 mV | 1.4e-05 mV | ss_cold |
+| powerup_residual, powerup_cycles: IREF ramping with the supply, reset released as the ramp ends | 2 mV, 160 | 0.615 mV, 139 | tt |
+| powerup_vbn_short: VBN's final value less its value at the first strobe | reported | -10.2 to -9.2 mV (VBN a little above its final value) | every corner |
+| unit_floor: unit spread of a run without mismatch at ss_cold | at most 0.05 % | 7.58e-05 % | ss_cold |
+| unit_repeat: two readings of element 0 in each of the 30 unit runs | at most 0.03 % | 0.00439 % | ss_cold |
+| cal_repeat: two successive readings of the residual | at most 0.1 mV | 6.33e-05 mV | tt |
 
 The drawn array is 110.7 by 105.9 um (11,720 um2) and passes KLayout's and Magic's DRC and the LVS
 match; the crossings of the supply, temperature and process ranges are in docs/crossings.md, and the
@@ -102,13 +102,13 @@ made by benches/plot_tone.py from that run's record; the run took 22 minutes wit
 
 ![tone spectrum at typical](docs/tone_spectrum_tt.png)
 
-CI took 54.8 minutes on 8 cores and 294 CPU-minutes (user and system time of `.ci/run` in that run),
-3193 s of it in the houvex spec check, while the crossings and a long reference simulation shared the
-machine for part of it. An earlier run of nearly the same tree on a clean clone (f24d6e4, whose
-comparator rows still ran the whole comparator bench 30 times), with less else running, took 41.5
-minutes and 252 CPU-minutes. Both are over the 30 minutes and 200 CPU-minutes aimed at, and a 2-core
-machine would need about 125 minutes or more, over CI's 120. The 33 calibration runs take about 130
-CPU-minutes (docs/design-notes.md, CI over its budget).
+CI took 26.5 minutes on 8 cores and 168 CPU-minutes (user and system time of `.ci/run` on a clean
+clone of e408f3f with an empty HOME and nothing else running), within the 30 minutes and 200
+CPU-minutes aimed at; a 2-core machine would need about 85 minutes, inside CI's 120. The 33
+calibration runs took 94 CPU-minutes, the tone's three 32, the unit bench's 31 runs 19 (per-run
+times from the runs' files; docs/design-notes.md, Numerical floor). The calibration runs buy their
+time with device bypass through the search, which moved the loaded code in five of the 30 mismatch
+runs; that floor is still open (docs/design-notes.md, Open).
 
 ## Use
 

@@ -231,11 +231,16 @@ the same deck by hand, on the circuit with the lvt bias leg and the extracted ar
 | cal, tt | run 3 | 0.105 mV | 0.107 mV at reltol 1e-6, no bypass (36 min) | 0.002 mV |
 | tone, tt | no mismatch | 62.39 dB (bypass, chgtol 1e-13, 598 s of analysis) | 62.86 dB at reltol 1e-5, no bypass | 0.47 dB |
 
-**Tone bench over its run budget.** Three tone runs took 16 to 21 minutes each under CI's load. Fix:
-chgtol 1e-13 with the device bypass it had, about 600 s of analysis at tt under a load of five runs in
-place of about 800 s. Across the settings tried the figure moved by up to 0.5 dB (62.39 to 62.49 dB at
-tt, 61.8 to 62.3 dB at ss_cold): a 1024-word record carries that much of the simulator's error, and
-the bench's setting sits 0.47 dB from reltol 1e-5 without bypass, just inside the 0.5 dB allowed.
+**Tone bench over its run budget, and its old setting outside the floor.** Three tone runs took 16 to
+21 minutes each under CI's load (about 346,000 Newton iterations at tt), and on the present circuit
+that setting read 62.28 dB at tt against 62.86 dB at reltol 1e-5 without bypass: 0.58 dB, outside the
+0.5 dB allowed (the 0.17 dB recorded above was on an earlier circuit). Fix: chgtol 1e-13 with the
+device bypass it had, 252,000 iterations (598 s of analysis at tt under load) and 62.39 dB, 0.47 dB
+from the reference; the in-band difference from the reference falls from -67.9 to -74.2 dBc. Each
+clock period's four PWL breakpoints restart the step at a tenth of the last one, about 30 points a
+period whatever the tolerances, so further loosening (reltol 2e-3 or 3e-3, xtrtol 14, chgtol 3e-13)
+saved 3 to 4 % each and vntol and abstol nothing. A search at reltol 1e-2 loaded a code one step
+away and moved H2 by 2.7 dB, so the search keeps the bench's tolerances.
 
 **A marginal decision read as bypass's error.** An earlier note here said that device bypass through
 the search moves the loaded code (0.66 mV in place of 0.004 mV at tt). At tt without mismatch the
@@ -257,6 +262,9 @@ The reading at reltol 1e-3 was 0.05 to 0.1 mV off reltol 1e-6 (runs 22 and 3), a
 0.003 mV. Not used: chgtol 1e-12 (moved offset_before by 0.1 to 0.3 mV), xtrtol 15 (flipped run 22's
 decision), reltol 1e-4 with bypass through the search (slower than no bypass). A cal run now takes
 about 140 s under a load of five runs.
+That evidence was too thin: in CI's 30 mismatch runs (e408f3f) runs 4, 5, 6, 23 and 30 loaded codes
+0.4 to 0.9 mV away from the previous setting's, and run 30 reads 1.064 mV with bypass through the
+search against 0.288 mV without it (both read at reltol 1e-4). See Open.
 
 **Static benches over their run budget.** The edges cost the time, not the settling: about 350 of a
 code's 390 Newton iterations fall within 60 ns of its data change and clock pulse, and the six lead
@@ -323,10 +331,12 @@ transient operating point that takes over leaves the array's latches at code 0 f
 bench voids the run (docs/crossings.md). The starting points do not yet follow the uncascoded PMOS
 leg there; the case stands in signoff/pending.
 
-**CI over its budget.** A CI run on a clean clone of f24d6e4 took 41 minutes on 8 cores and about 250 CPU-minutes,
-against the 30 minutes and 200 CPU-minutes aimed at. The 33 calibration runs take about 130 of them:
-the whole circuit with the array rotating at mid-scale costs about 1.1 s of CPU a clock cycle without
-device bypass, and a run simulates 213 cycles (4 minutes). Bypass through the search is no cheaper and
-moves the loaded code (0.66 mV in place of 0.004 mV at tt), a 50 ns step limit changes nothing, and
-Gear integration is slower. The tone's three runs take about 45 and the unit bench's 31 about 40. The
-comparator's 30 mismatch runs now read the offset from the bisection alone (6 s a run in place of 30 s).
+**The residual's floor in the mismatch runs, with bypass through the search.** CI on a clean clone of
+e408f3f met its budget (26.5 minutes, 168 CPU-minutes) with device bypass through the calibration
+search, but the worst of the 30 mismatch runs at tt rose from 0.609 to 1.064 mV (run 30), and five runs
+moved by 0.4 to 0.9 mV. Run 30 without bypass through the search reads 0.288 mV; run 3's reltol 1e-6
+reference agreed with the bypass setting (0.107 against 0.105 mV). Which setting decides like the
+circuit in run 30 needs its reltol 1e-6 run; until the floor is shown in the mismatch runs, the
+offset_residual_mc figure stands as a setting's, not the circuit's. The search without bypass costs
+about a fifth more CPU than with it (71,000 against 60,000 iterations a run), which puts CI back near
+or over its CPU budget.
