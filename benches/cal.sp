@@ -13,8 +13,8 @@ rrst rstn_src rstn_in 50
 
 .save v(outp) v(outn) v(done) v(sat) v(vdda) v(vref) i(vdda)
 * two settings: up to done, device bypass and chgtol 1e-13, which in run 22 at tt left the
-* comparator's input within 0.05 mV of a run without them at every strobe, but moved the loaded code
-* in five of the 30 mismatch runs (docs/design-notes.md, Open); from done on, where the
+* comparator's input within 0.05 mV of a run without them at every strobe, but the loaded
+* code of several mismatch runs follows the setting (docs/design-notes.md, Open); from done on, where the
 * residual is read, no bypass, the default chgtol and reltol 1e-4, which reads within 0.003 mV of
 * reltol 1e-6 (1e-3 read 0.05 to 0.1 mV off). xtrtol: the logic's xspice ports would otherwise cut
 * trtol to 1

@@ -107,8 +107,9 @@ clone of e408f3f with an empty HOME and nothing else running), within the 30 min
 CPU-minutes aimed at; a 2-core machine would need about 85 minutes, inside CI's 120. The 33
 calibration runs took 94 CPU-minutes, the tone's three 32, the unit bench's 31 runs 19 (per-run
 times from the runs' files; docs/design-notes.md, Numerical floor). The calibration runs buy their
-time with device bypass through the search, which moved the loaded code in five of the 30 mismatch
-runs; that floor is still open (docs/design-notes.md, Open).
+time with device bypass through the search, and in several of the 30
+mismatch runs the loaded code moves by a step or more with any change of the search's setting; that
+floor is still open (docs/design-notes.md, Open).
 
 ## Use
 

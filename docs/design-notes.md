@@ -263,8 +263,7 @@ The reading at reltol 1e-3 was 0.05 to 0.1 mV off reltol 1e-6 (runs 22 and 3), a
 decision), reltol 1e-4 with bypass through the search (slower than no bypass). A cal run now takes
 about 140 s under a load of five runs.
 That evidence was too thin: in CI's 30 mismatch runs (e408f3f) runs 4, 5, 6, 23 and 30 loaded codes
-0.4 to 0.9 mV away from the previous setting's, and run 30 reads 1.064 mV with bypass through the
-search against 0.288 mV without it (both read at reltol 1e-4). See Open.
+0.4 to 0.9 mV away from the previous setting's. See Open.
 
 **Static benches over their run budget.** The edges cost the time, not the settling: about 350 of a
 code's 390 Newton iterations fall within 60 ns of its data change and clock pulse, and the six lead
@@ -331,12 +330,21 @@ transient operating point that takes over leaves the array's latches at code 0 f
 bench voids the run (docs/crossings.md). The starting points do not yet follow the uncascoded PMOS
 leg there; the case stands in signoff/pending.
 
-**The residual's floor in the mismatch runs, with bypass through the search.** CI on a clean clone of
-e408f3f met its budget (26.5 minutes, 168 CPU-minutes) with device bypass through the calibration
-search, but the worst of the 30 mismatch runs at tt rose from 0.609 to 1.064 mV (run 30), and five runs
-moved by 0.4 to 0.9 mV. Run 30 without bypass through the search reads 0.288 mV; run 3's reltol 1e-6
-reference agreed with the bypass setting (0.107 against 0.105 mV). Which setting decides like the
-circuit in run 30 needs its reltol 1e-6 run; until the floor is shown in the mismatch runs, the
-offset_residual_mc figure stands as a setting's, not the circuit's. The search without bypass costs
-about a fifth more CPU than with it (71,000 against 60,000 iterations a run), which puts CI back near
-or over its CPU budget.
+**The residual's floor in the mismatch runs.** CI on a clean clone of e408f3f met its budget (26.5
+minutes, 168 CPU-minutes) with device bypass through the calibration search, but the worst of the 30
+mismatch runs at tt rose from 0.609 to 1.064 mV (run 30), and five runs moved by 0.4 to 0.9 mV. The
+same deck with three search settings, each read at reltol 1e-4 without bypass:
+
+| run | bypass, chgtol 1e-13 (CI) | no bypass, chgtol 1e-13 | no bypass, default chgtol | reltol 1e-6, no bypass |
+|---|---|---|---|---|
+| 3 | 0.105 mV | | | 0.107 mV |
+| 5 | 0.804 mV | 0.804 mV | 0.130 mV | |
+| 30 | 1.064 mV | 0.388 mV | 0.288 mV | (running when this was written) |
+
+In these runs the loaded code moves by a step or more with any change of the search's setting, so
+the simulator's error in them is not under a tenth of the 2 mV limit for any setting tried; each
+such run's decisions lie within the numerical error of a threshold (the comparator's own noise,
+0.065 mV rms, makes them a coin toss in silicon too). The row holds in every setting, but until the
+floor is shown in the mismatch runs, the offset_residual_mc figure stands as a setting's, not the
+circuit's. The search without bypass costs about a fifth more CPU (71,000 against 60,000 iterations a
+run), which would put CI back near or over its CPU budget.
