@@ -339,12 +339,13 @@ same deck with three search settings, each read at reltol 1e-4 without bypass:
 |---|---|---|---|---|
 | 3 | 0.105 mV | | | 0.107 mV |
 | 5 | 0.804 mV | 0.804 mV | 0.130 mV | |
-| 30 | 1.064 mV | 0.388 mV | 0.288 mV | (running when this was written) |
+| 30 | 1.064 mV | 0.388 mV | 0.288 mV | 0.286 mV (27 min) |
 
 In these runs the loaded code moves by a step or more with any change of the search's setting, so
 the simulator's error in them is not under a tenth of the 2 mV limit for any setting tried; each
 such run's decisions lie within the numerical error of a threshold (the comparator's own noise,
-0.065 mV rms, makes them a coin toss in silicon too). The row holds in every setting, but until the
+0.065 mV rms, makes them a coin toss in silicon too). Run 30's reference sides with the search without bypass at the default chgtol
+(0.002 mV apart), so that is the setting to return to. The row holds in every setting, but until the
 floor is shown in the mismatch runs, the offset_residual_mc figure stands as a setting's, not the
 circuit's. The search without bypass costs about a fifth more CPU (71,000 against 60,000 iterations a
 run), which would put CI back near or over its CPU budget.
