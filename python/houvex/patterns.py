@@ -49,14 +49,15 @@ def data_points(bits, periods=1, delay_ps=0):
     return points
 
 
-def clock_points(steps, periods=1):
+def clock_points(steps, periods=1, pulsed=None):
     """PWL breakpoints of the clock: one pulse a step, high from T/2 to T into the step.
 
     With one period a step this is the running clock. The static kinds hold each code for
     `settle` periods after their single pulse, so nothing switches while the output settles.
+    `pulsed` names the steps that get a pulse, all of them by default.
     """
     points = [(0, 0)]
-    for k in range(steps):
+    for k in range(steps) if pulsed is None else pulsed:
         rise = start_ps(k, periods) + PERIOD_PS // 2
         fall = start_ps(k, periods) + PERIOD_PS
         points += [(rise, 0), (rise + EDGE_PS, 1), (fall, 1), (fall + EDGE_PS, 0)]
@@ -76,7 +77,7 @@ def line_skews_ps(spread_ps):
     return [int(round(spread_ps * rank / (ELEMENTS - 1))) for rank in order]
 
 
-def write_include(path, lines, periods=1, note="", skews_ps=None):
+def write_include(path, lines, periods=1, note="", skews_ps=None, pulsed=None):
     """Write the clock and the 32 data lines, one step a row of `lines` (N, 32).
 
     Each line is a PWL source between 0 and {vdd} behind 50 ohm, from node <name>_src to
@@ -86,7 +87,7 @@ def write_include(path, lines, periods=1, note="", skews_ps=None):
     if lines.ndim != 2 or lines.shape[1] != ELEMENTS or lines.shape[0] == 0:
         raise ValueError(f"lines must be (N, {ELEMENTS}) with N > 0, got shape {lines.shape}")
     text = [f"* {note}\n" if note else ""]
-    text.append(pwl_source("clk", "clk", clock_points(lines.shape[0], periods)))
+    text.append(pwl_source("clk", "clk", clock_points(lines.shape[0], periods, pulsed)))
     for j in range(ELEMENTS):
         delay = skews_ps[j] if skews_ps else 0
         text.append(pwl_source(f"d{j}", f"d{j}", data_points(lines[:, j], periods, delay)))
@@ -162,14 +163,7 @@ def write_lead_include(path, steps, settle, note):
     loaded = -(-RAMP_PS // start_ps(1, settle))
     if loaded >= LEAD_STEPS:
         raise ValueError(f"a lead of {LEAD_STEPS} steps of {settle} periods ends within the supply ramp")
-    points = [(0, 0)]
-    for k in [loaded, *range(LEAD_STEPS, len(lines))]:
-        rise = start_ps(k, settle) + PERIOD_PS // 2
-        fall = start_ps(k, settle) + PERIOD_PS
-        points += [(rise, 0), (rise + EDGE_PS, 1), (fall, 1), (fall + EDGE_PS, 0)]
-    text = [f"* {note}\n", pwl_source("clk", "clk", points)]
-    text += [pwl_source(f"d{j}", f"d{j}", data_points(lines[:, j], settle)) for j in range(ELEMENTS)]
-    Path(path).write_text("".join(text))
+    write_include(path, lines, settle, note, pulsed=[loaded, *range(LEAD_STEPS, len(lines))])
 
 
 def write_static(path, settle=DEFAULT_SETTLE):
