@@ -12,11 +12,13 @@ vrst rstn_src 0 PWL(0 0 2.01u 0 2.0102u {vdd})
 rrst rstn_src rstn_in 50
 
 .save v(outp) v(outn) v(done) v(sat) v(vdda) v(vref) i(vdda)
-* two settings: up to done, device bypass at the default chgtol (chgtol 1e-13 there moved the
-* loaded code of several mismatch runs by a step or more; docs/design-notes.md); from done on, where
-* the residual is read, no bypass and reltol 1e-4, which reads within 0.003 mV of reltol 1e-6 (1e-3 read
-* 0.05 to 0.1 mV off). xtrtol: the logic's xspice ports would otherwise cut trtol to 1
-.option xtrtol=7 klu bypass=1
+* two settings: up to done, device bypass and chgtol 1e-13, which in run 22 at tt left the
+* comparator's input within 0.05 mV of a run without them at every strobe, but the loaded
+* code of several mismatch runs follows the setting (docs/design-notes.md, Open); from done on, where the
+* residual is read, no bypass, the default chgtol and reltol 1e-4, which reads within 0.003 mV of
+* reltol 1e-6 (1e-3 read 0.05 to 0.1 mV off). xtrtol: the logic's xspice ports would otherwise cut
+* trtol to 1
+.option xtrtol=7 klu bypass=1 chgtol=1e-13
 .tran 1n 10.65u 0 25n uic
 .control
 stop when v(done) > 0.8
@@ -25,10 +27,13 @@ run
 let tnow = time[length(time) - 1]
 if tnow < 10.6u
   delete all
-  option bypass=0 reltol=1e-4
+  option bypass=0 chgtol=1e-14 reltol=1e-4
   resume
 end
 let vd = v(outp) - v(outn)
+* for the datasheet's settling plot
+set wr_singlescale
+wrdata cal.txt vd v(done)
 let pa = -i(vdda) * v(vdda)
 meas tran before avg vd from=1.6u to=2.0u
 let half = mean(v(vref)) / 2

@@ -14,10 +14,10 @@ vrst rstn_src 0 PWL(0 0 1.01u 0 1.0102u {vdd})
 rrst rstn_src rstn_in 50
 
 .save v(outp) v(outn) v(done) v(strobe) v(vref) v(xdut.vbn)
-* as in the cal bench: the ramp and the search with device bypass, then from done on, where the
-* residual is read, no bypass and reltol 1e-4. xtrtol: the logic's xspice ports would otherwise cut
-* trtol to 1
-.option xtrtol=7 klu bypass=1
+* as in the cal bench: the ramp and the search with device bypass and chgtol 1e-13 (its floor in the
+* mismatch runs is open: docs/design-notes.md); from done on, where the residual is read, no bypass, the default chgtol and reltol 1e-4.
+* xtrtol: the logic's xspice ports would otherwise cut trtol to 1
+.option xtrtol=7 klu bypass=1 chgtol=1e-13
 .tran 1n 9.05u 0 25n uic
 .control
 stop when v(done) > 0.8
@@ -26,7 +26,7 @@ run
 let tnow = time[length(time) - 1]
 if tnow < 9.0u
   delete all
-  option bypass=0 reltol=1e-4
+  option bypass=0 chgtol=1e-14 reltol=1e-4
   resume
 end
 let vd = v(outp) - v(outn)
