@@ -109,7 +109,9 @@ calibration runs took 94 CPU-minutes, the tone's three 32, the unit bench's 31 r
 times from the runs' files; docs/design-notes.md, Numerical floor). The calibration runs buy their
 time with device bypass through the search, and in several of the 30
 mismatch runs the loaded code moves by a step or more with any change of the search's setting; that
-floor is still open (docs/design-notes.md, Open).
+floor is still open (docs/design-notes.md, Open): the search at the default chgtol, which matched
+the reference in four of five such runs, took 33.6 minutes and 213 CPU-minutes in CI on a clean clone
+of fcb9c0f and was taken back.
 
 ## Use
 

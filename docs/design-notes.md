@@ -330,22 +330,23 @@ transient operating point that takes over leaves the array's latches at code 0 f
 bench voids the run (docs/crossings.md). The starting points do not yet follow the uncascoded PMOS
 leg there; the case stands in signoff/pending.
 
-**The residual's floor in the mismatch runs.** CI on a clean clone of e408f3f met its budget (26.5
-minutes, 168 CPU-minutes) with device bypass through the calibration search, but the worst of the 30
-mismatch runs at tt rose from 0.609 to 1.064 mV (run 30), and five runs moved by 0.4 to 0.9 mV. The
-same deck with three search settings, each read at reltol 1e-4 without bypass:
+**The residual's floor in the mismatch runs.** In several of the 30 mismatch runs at tt one decision
+of the search lies within the simulator's error of its threshold, so the loaded code follows the
+search's setting. Each run below is the same deck (CI's mismatch draw) with the search at four
+settings and the residual read without bypass at reltol 1e-4, against reltol 1e-6 without bypass:
 
-| run | bypass, chgtol 1e-13 (CI) | no bypass, chgtol 1e-13 | no bypass, default chgtol | reltol 1e-6, no bypass |
-|---|---|---|---|---|
-| 3 | 0.105 mV | | | 0.107 mV |
-| 5 | 0.804 mV | 0.804 mV | 0.130 mV | |
-| 30 | 1.064 mV | 0.388 mV | 0.288 mV | 0.286 mV (27 min) |
+| run | bypass, chgtol 1e-13 (CI, e408f3f) | bypass, default chgtol (CI, fcb9c0f) | no bypass, chgtol 1e-13 | no bypass, default chgtol | reltol 1e-6, no bypass |
+|---|---|---|---|---|---|
+| 3 | 0.105 mV | 0.558 mV | | | 0.107 mV |
+| 4 | 0.676 mV | 0.009 mV | | | 0.006 mV |
+| 5 | 0.804 mV | 0.129 mV | 0.804 mV | 0.130 mV | 0.133 mV |
+| 22 | 0.152 mV | 0.152 mV | | | 0.149 mV |
+| 30 | 1.064 mV | 0.288 mV | 0.388 mV | 0.288 mV | 0.286 mV |
 
-In these runs the loaded code moves by a step or more with any change of the search's setting, so
-the simulator's error in them is not under a tenth of the 2 mV limit for any setting tried; each
-such run's decisions lie within the numerical error of a threshold (the comparator's own noise,
-0.065 mV rms, makes them a coin toss in silicon too). Run 30's reference sides with the search without bypass at the default chgtol
-(0.002 mV apart), so that is the setting to return to. The row holds in every setting, but until the
-floor is shown in the mismatch runs, the offset_residual_mc figure stands as a setting's, not the
-circuit's. The search without bypass costs about a fifth more CPU (71,000 against 60,000 iterations a
-run), which would put CI back near or over its CPU budget.
+The default chgtol through the search agrees with the reference in four of these five runs, but CI
+with it took 33.6 minutes and 213 CPU-minutes (the 33 calibration runs 129 minutes against 93), over
+the budget, and it moved run 3 a step away from its reference. The bench therefore keeps chgtol
+1e-13 through the search. Where a decision is this close to its threshold, the comparator's own
+noise (0.065 mV rms) decides it in silicon, and every outcome seen lies inside the 2 mV limit (the
+worst 1.064 mV), but the offset_residual_mc figure of such a run is the setting's draw, not a figure
+under a tenth of the limit. The recorded comparisons of runs 22 and 3 hold at CI's setting.

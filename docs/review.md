@@ -32,14 +32,14 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 
 | id | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| L1 | The simulator's tolerance, not mismatch, set the sub-millivolt figures | Tolerances set where each figure is read: the unit and inl benches without bypass after 3 us, a looser charge tolerance only over each code's edges, levels read 440 ns later; the cal and powerup benches with bypass and chgtol 1e-13 up to done and the residual read without bypass at reltol 1e-4; the unit run reads element 0 twice and the cal run reads the residual twice | rows unit_floor (at most 0.05 % at ss_cold), unit_repeat (at most 0.03 % in the 30 runs) and cal_repeat (at most 0.1 mV at every corner); recorded comparisons in docs/design-notes.md, section Numerical floor (unit at ss_cold, inl at tt, cal runs 22 and 3 at tt against reltol 1e-6: 0.003 and 0.002 mV, tone at tt against reltol 1e-5: 0.47 dB) | partly covered: in several of CI's 30 mismatch runs the loaded code moves by a step or more with any change of the search's setting (run 30: 1.064, 0.388 and 0.288 mV at three settings), so the residual's floor in the mismatch runs is open (docs/design-notes.md, Open) |
+| L1 | The simulator's tolerance, not mismatch, set the sub-millivolt figures | Tolerances set where each figure is read: the unit and inl benches without bypass after 3 us, a looser charge tolerance only over each code's edges, levels read 440 ns later; the cal and powerup benches with bypass and chgtol 1e-13 up to done and the residual read without bypass at reltol 1e-4; the unit run reads element 0 twice and the cal run reads the residual twice | rows unit_floor (at most 0.05 % at ss_cold), unit_repeat (at most 0.03 % in the 30 runs) and cal_repeat (at most 0.1 mV at every corner); recorded comparisons in docs/design-notes.md, section Numerical floor (unit at ss_cold, inl at tt, cal runs 22 and 3 at tt against reltol 1e-6: 0.003 and 0.002 mV, tone at tt against reltol 1e-5: 0.47 dB) | partly covered: in several of CI's 30 mismatch runs one decision lies within the simulator's error of its threshold and the loaded code follows the search's setting (runs 3, 4, 5 and 30 against reltol 1e-6; the default chgtol, which matched runs 4, 5 and 30, put CI over its budget and moved run 3), so the residual's floor is not shown in those runs (docs/design-notes.md, Open) |
 | L2 | The power-up sequence was not covered | The powerup bench: IREF ramps with the supply and reset is released as the ramp ends, the calibration logic acting | powerup bench, rows powerup_residual (at most 2 mV) and powerup_cycles (at most 160) at every corner; the sequence is stated in the README | covered |
 | L3 | Trim zero was half an LSB off | One more trim unit always steered to VGN behind a held-on switch the size of bit 0's | trim bench, row trim_zero (within +-0.05 LSB) at every corner | fixed |
 | L4 | Phase margin was measured at mid-scale only, with 20 fF for the comparator | The loop bench runs codes 16, 1 and 31, with the comparator subcircuit (its bias from IBCMP) as the outputs' load, and prints the worst | rows ota_pm and cmfb_pm at every corner, worst over the three codes | fixed |
 | L5 | Benches with no row were never run | Project rows on the short benches | trim_range and trim_zero (trim), comparator_offset (sigma of 30 runs at tt), comparator_decide, comparator_swap and comparator_noise (comparator), calpath_residual, calpath_cycles and calpath_sat (calpath), at every corner unless named | fixed |
 | L6 | Rail drop in the drawn array is invisible to a capacitance-only extraction | A metal4 VSS plate over the whole array, fed along its top edge, with the arithmetic beside the layout script (8 uV between the top and bottom rows at 640 uA; each half's own path is the same in all 64 halves) | layout/dac_array.py's rail arithmetic; array_sigma on the extracted array (signoff/dac_array.toml) and unit_sigma with the array extracted | covered |
 | L7 | Extraction renames a drawn cell's inner nets | dac_array is the sources and cascodes alone; latches, drivers and switches stay in the schematic cell dac_switches, whose inner nets keep their names | skew and loop rows run with the array extracted (array_skew, ota_pm, cmfb_pm) | fixed |
-| L8 | CI grows past its budget | Bypass and chgtol 1e-13 through the calibration search, the static benches' edges at a looser charge tolerance with 10 settling periods and one lead pulse, the tone at chgtol 1e-13, the comparator's 30 runs from the bisection alone | CI's time and CPU time recorded in the README | met on a clean clone of e408f3f: 26.5 minutes on 8 cores, 168 CPU-minutes (the calibration's 33 runs 94); the residual's floor in the mismatch runs is open (L1) |
+| L8 | CI grows past its budget | Bypass and chgtol 1e-13 through the calibration search, the static benches' edges at a looser charge tolerance with 10 settling periods and one lead pulse, the tone at chgtol 1e-13, the comparator's 30 runs from the bisection alone | CI's time and CPU time recorded in the README | met on a clean clone of e408f3f: 26.5 minutes on 8 cores, 168 CPU-minutes (the calibration's 33 runs 94); the search at the default chgtol (fcb9c0f) took 33.6 minutes and 213 CPU-minutes and was taken back (L1) |
 | L9 | The bias mirror starved the amplifier at ss_cold | An lvt reference leg at l = 8 um, cascoded like the replica, and a start-up follower for the dead state that the cascoded leg brought | row bias_ibota (within 1 % of 20 uA) at every corner, printed by the loop bench; startup_cm at every corner | fixed |
 | L10 | The start-up bench loaded the filter with NMOS sinks in place of the array | Both starts (release from the held low state, a 1 ms supply ramp) run the whole top cell: bias mirror, array, switches, trim DAC and comparator | row startup_cm at every corner | fixed |
 | L11 | The main job did not install what it runs | The Makefile checks the tools first and makes a virtual environment in build/venv with the project's packages (numpy, pytest, matplotlib) before any target that needs it | `make main` on a fresh clone of f24d6e4 with an empty HOME: it made build/venv, ran the tone (62.3 dB at tt) and wrote the spectrum, in 22 minutes; `make test` is CI's own command, run by .ci/run on a clean clone with an empty HOME | fixed |
