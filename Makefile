@@ -58,3 +58,4 @@ trim-edges: all
 
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
