@@ -350,3 +350,7 @@ the budget, and it moved run 3 a step away from its reference. The bench therefo
 noise (0.065 mV rms) decides it in silicon, and every outcome seen lies inside the 2 mV limit (the
 worst 1.064 mV), but the offset_residual_mc figure of such a run is the setting's draw, not a figure
 under a tenth of the limit. The recorded comparisons of runs 22 and 3 hold at CI's setting.
+In run 30 the filter output at the first strobe of each search (trim code 32) reads 0.381 and
+0.314 mV at CI's setting against 0.397 and 0.375 mV at reltol 1e-6, 0.016 and 0.062 mV apart, and
+the two settings decide both first comparisons the opposite way: both sit within those amounts of
+the comparator's threshold, inside its own noise (both runs' waveforms compared strobe by strobe).
