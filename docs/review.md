@@ -12,12 +12,12 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 | R2 | DC was inside the band | The SNDR measurement drops bins 0 to 4 (the window's DC lobe) | tests/test_sndr.py: adding DC leaves the figure unchanged | covered |
 | R3 | Array headroom and filter noise excluded each other in a voltage-mode filter | Current-input multiple-feedback filter: the array's current enters the summing nodes, held at the virtual ground at DC; RL carries the common-mode 320 uA | inl rows at every corner (codes 0 and 32 included); loop bench, with the transistor array, bias and trim DAC as the filter's load; its .noise prints noise_uv (differential output noise in 2.5 MHz of the filter with the array, bias and trim DAC) | covered |
 | R4 | A low crossing turned both NMOS switches off | Each element has its own register with a cross-coupled slave, so both phases leave together, and drivers with a strong pull-up and a weak pull-down: the rising gate leads the falling one by about 0.12 ns at tt | tone bench prints h2_dbc and h3_dbc | covered |
-| R5 | The trim range must hold the offset plus the comparator's offset | Comparator offset sigma below 1 mV, trim range above 14 mV at every corner, sat flag in the logic | calpath bench (logic, comparator and trim DAC around a bench stand-in for the filter); recorded run `make trim-edges` at ff_hot with the untrimmed offset at +-10.5 mV and a comparator offset of +-3 mV forced (its sign follows SWAP, as the offset behind the swap switches does): residual 0.058 mV in all four runs, sat low; the review's own case (+12 mV, -5.5 mV) ends with sat raised and 1.56 mV; the logic bench's range-edge cases are not built yet (signoff/pending) | covered in part |
+| R5 | The trim range must hold the offset plus the comparator's offset | Comparator offset sigma below 1 mV, trim range above 14 mV at every corner, sat flag in the logic | calpath bench (logic, comparator and trim DAC around a bench stand-in for the filter); recorded run `make trim-edges` at ff_hot with the untrimmed offset at +-10.5 mV and a comparator offset of +-3 mV forced (its sign follows SWAP, as the offset behind the swap switches does): residual 0.058 mV in all four runs, sat low; the review's own case (+12 mV, -5.5 mV) ends with sat raised and 1.56 mV; the logic bench (row logic_bench) raises sat with done still rising for offsets of +-16.5 and +-20 mV and for +-15 mV with a comparator offset of +-1.2 mV, where only one search reaches the edge | covered |
 | R6 | A truncating quantizer moved the offset once the signal started | Rounding quantizer y = (v + 1024) >> 11 | tests/test_modulator.py: the mean of y - 16 - din/2048 of a zero-mean tone stays within 1e-3 level; the model's DC print is not built yet | covered in part |
-| R7 | Both searches strobed on one phase of the mid-scale alternation | One extra cycle between the searches | cal bench with 30 mismatch runs (offset_residual_mc); the logic bench's check of the strobe phases is not built yet (signoff/pending) | covered in part |
+| R7 | Both searches strobed on one phase of the mid-scale alternation | One extra cycle between the searches | cal bench with 30 mismatch runs (offset_residual_mc); the logic bench (row logic_bench) checks in each of its 239 calibrations that search A's six strobes fall on one phase and search B's on the other; the planted fault gap_dropped (the idle cycle removed) fails it | covered |
 | R8 | CI time overran 30 minutes | Per-run budgets, faults aimed at short benches | CI duration is recorded in the README's results | recorded |
 | R9 | The SNDR budget did not reach the stretch | Thermal noise budget -74 dBc all-in, an RC filter on VBN | loop bench's noise_uv (filter, array, bias and trim DAC: 24 uV at mid-scale, 58 uV at codes 0 and 32 at tt, where the bias noise no longer cancels); the model's noise and mismatch shares are not built yet (signoff/pending) | covered in part |
-| R10 | The calibration residual was understated | Residual budget 1.25 mV against 2 mV | cal bench at every corner and in 30 mismatch runs; the logic bench's sweep across one trim step is not built yet (signoff/pending) | covered in part |
+| R10 | The calibration residual was understated | Residual budget 1.25 mV against 2 mV | cal bench at every corner and in 30 mismatch runs; the logic bench sweeps the offset over 32 points across one trim step and 37 across the range, with comparator offsets of both signs: the residual stays within one trim step (largest 1.000 step where both thresholds fall exactly on a code) | covered |
 
 ## Second review of the plan
 
