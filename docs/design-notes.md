@@ -303,6 +303,34 @@ the outputs.
 **A bench's current read as a variable.** In an ngspice `foreach`, `vc$k#branch` is read as the variable
 `k#branch`. Fix: the array bench reads `i(vc$k)`.
 
+## Logic bench and flow
+
+**Icarus reported known values as unknown.** In Icarus 13, $isunknown on a concatenation such as
+{trim, swap, sat} returned 1 with every bit known, and a first logic bench counted 257 false
+failures. Fix: $isunknown on each signal alone.
+
+**The flow lost its SDC after clock-tree synthesis.** ORFS clears the variables that a stage does not
+own, SDC_FILE among them, before the post-CTS script runs. Fix: the script reads the constraints
+under a name of its own (CAL_SDC).
+
+**Synthesis ran without a delay target.** The flow reads the number after -period in the SDC as
+picoseconds, and with -period $period it wrote an empty clock_period.txt. Fix: a literal period in
+the SDC and ABC_CLOCK_PERIOD_IN_PS = 50000.
+
+**The flow's own Python.** The flow's scripts run python3 and import yaml, which the project's virtual
+environment lacks, and make's flags leaked into the flow's own make. Fix: flow/run.sh drops
+build/venv/bin from PATH, stops with a message when python3 cannot import yaml, and unsets MAKEFLAGS.
+Run from $FLOW_HOME, extraction also wrote a file there, so the script runs the flow from its own run
+folder with WORK_HOME set to it.
+
+**An empty route report.** 5_route_drc.rpt is empty when nothing is violated, so its emptiness proves
+nothing. Fix: the count is the router's last one in its log, and the report must list exactly that many.
+
+**Thin hold margin at the fast corner.** At ff, -40 C, 1.95 V (the fast Liberty, outside the supply's
+upper end) the worst hold slack is 0.110 ns, on the reset synchroniser's removal check, after one
+hold buffer that repair added with a 0.1 ns margin. It is met; the flow's extraction is nominal RC at
+both corners.
+
 ## Open
 
 **Unit spread close to its limit.** In the last CI run the unit bench read 0.14 to 0.45 % over the
