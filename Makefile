@@ -7,7 +7,7 @@ CAL_CYCLES = 220
 
 include mk/setup.mk
 
-.PHONY: all patterns logic layout test main trim-edges clean
+.PHONY: all patterns logic layout test main trim-edges datasheet-plots clean
 
 all: tools patterns logic layout
 
@@ -50,6 +50,12 @@ clean:
 main: all
 	signoff sim signoff/houvex.toml tone --corner tt --samples 0 --out build/main
 	$(PYTHON) benches/plot_tone.py build/main/spec/tone/tt build/main/tone_spectrum.png
+
+# the datasheet's plots from a signoff run's spec folder
+SPEC ?= build/signoff/houvex/spec
+datasheet-plots: | $(VENV_DONE)
+	$(PYTHON) benches/plot_datasheet.py $(SPEC) docs
+	$(PYTHON) benches/plot_tone.py $(SPEC)/tone/tt docs/tone_spectrum_tt.png
 
 # recorded run: offsets at plus and minus three sigma (3.5 mV untrimmed, 1 mV comparator) at ff_hot
 trim-edges: all

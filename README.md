@@ -15,6 +15,9 @@ trim current at the filter's virtual grounds twice, with the comparator's inputs
 the mean, so the comparator's own offset cancels. The modulator is bit-exact Python (its
 thermometer patterns drive the transistor benches), the analog blocks are hand-written SPICE on the
 SKY130 kit and the calibration logic is SystemVerilog, run inside ngspice through d_cosim and Icarus.
+The in-band SNDR is judged on a Python behavioural model (python/houvex/model.py) whose unit
+currents, filter poles, output noise and offsets come from block simulations that CI makes at each
+corner and mismatch run, and whose static levels are held to the transistors' within 0.1 LSB.
 
 ```
  din[15:0] -> modulator -y-> DWA -d[31:0]-> dac_switches ==IOP/ION==> lpf (R2, R3, C1, C2, ota) ==> OUTP/OUTN
@@ -45,7 +48,7 @@ its end); the other whole-circuit benches release reset 1 us after the ramp ends
 
 ## Results
 
-From the CI run on a clean clone of commit e408f3f with an empty HOME (`bash .ci/run`, which runs
+From the CI run on a clean clone of commit 0105c0a with an empty HOME (`bash .ci/run`, which runs
 `make test`): `signoff run` on signoff/dac_array.toml and signoff/houvex.toml, which left
 build/signoff/NAME/spec/table.md. Every whole-circuit row runs with the
 unit current array extracted from its layout (capacitance only, build/signoff/houvex/netlists/dac_array.spice)
@@ -69,8 +72,11 @@ resistors and capacitors high; ff_hot: ff, 1.89 V, 85 C, low) and the mismatch r
 | power at typical | at most 8 mW | 4.33 mW | tt | met |
 | amplifier phase margin, differential loop, codes 1, 16 and 31 | at least 55 deg | 67.3 deg | ff_hot | met |
 | amplifier phase margin, common-mode loop, codes 1, 16 and 31 | at least 55 deg | 67.2 deg | ff_hot | met |
-| SNDR on the model, model agreement | 57 dB, 0.1 LSB | | | model not built (signoff/pending) |
-| logic bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack 0 | | | not built (signoff/pending) |
+| in-band SNDR at -3 dBFS on the model, 30 mismatch runs at each corner | at least 57 dB | 61.2 dB | ff_hot sample 18 | met |
+| in-band SNDR on the model (stretch) | at least 60 dB | 61.2 dB | ff_hot sample 18 | met (stretch, gates nothing) |
+| model levels against the transistors' over the 33 codes | at most 0.1 LSB | 0.0117 LSB | ff_hot | met |
+| calibration logic: self-checking bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met |
+| calibration logic through the stock OpenROAD flow, sky130hd, 20 MHz, 5 % derate | 0 violations, slack at least 0 | 0 violations; 0.441 ns slow, 0.110 ns fast | slow and fast Liberty | met |
 
 The project's own rows, each from a case found in review or at a crossing:
 
@@ -96,26 +102,28 @@ match; the crossings of the supply, temperature and process ranges are in docs/c
 simulator's floor under each judged figure is recorded in docs/design-notes.md (section Numerical
 floor).
 
-The spectrum below is from `make main` on a clean clone of commit f24d6e4 with an empty HOME, the
-whole circuit at tt with the array extracted: 62.3 dB, H2 -72.6 dBc, H3 -69.6 dBc (docs/tone_spectrum_tt.png,
-made by benches/plot_tone.py from that run's record; the run took 22 minutes with its set-up).
+The spectrum below is the tone bench's record at tt from the CI run of 0105c0a, the whole circuit
+with the array extracted: 62.4 dB, H2 -70.1 dBc, H3 -69.2 dBc (docs/tone_spectrum_tt.png, drawn by
+`make datasheet-plots` from that run; the datasheet's other plots come from the same run).
 
 ![tone spectrum at typical](docs/tone_spectrum_tt.png)
 
-CI took 26.5 minutes on 8 cores and 168 CPU-minutes (user and system time of `.ci/run` on a clean
-clone of e408f3f with an empty HOME and nothing else running), within the 30 minutes and 200
-CPU-minutes aimed at; a 2-core machine would need about 85 minutes, inside CI's 120. The 33
-calibration runs took 94 CPU-minutes, the tone's three 32, the unit bench's 31 runs 19 (per-run
-times from the runs' files; docs/design-notes.md, Numerical floor). The calibration runs buy their
-time with device bypass through the search, and in several of the 30
-mismatch runs the loaded code moves by a step or more with any change of the search's setting; that
-floor is still open (docs/design-notes.md, Open): the search at the default chgtol, which matched
-the reference in four of five such runs, took 33.6 minutes and 213 CPU-minutes in CI on a clean clone
-of fcb9c0f and was taken back.
+CI on a clean clone of 0105c0a with an empty HOME took 37.4 minutes on 8 cores and 242 CPU-minutes
+(user and system time of `.ci/run`), over the 30 minutes and 200 CPU-minutes aimed at, and both
+configurations end SIGNOFF PASS. The 33 calibration runs took 135 CPU-minutes, the tone's three 45,
+the unit bench's 31 runs 21, the model's 90 runs 8, the agree bench's three 2.4 and the flow 3
+(per-run times from the runs' files). The same calibration decks with the same results (run 22 at
+tt reads 0.152025 mV in both) took 93 CPU-minutes in the CI run of e408f3f, which took 26.5 minutes
+and 168 CPU-minutes in all, so the machine ran about 45 % slower in this run. At this run's speed a 2-core machine would need
+about 121 minutes, at CI's limit of 120. The budget is not met and stands in signoff/pending. The calibration's floor in the mismatch runs is open
+(docs/design-notes.md, Open): the search at the default chgtol, which matched the reference in four
+of five marginal runs, took 33.6 minutes and 213 CPU-minutes in CI on a clean clone of fcb9c0f and
+was taken back.
 
 ## Use
 
-Two commands, from the project's root:
+The datasheet, docs/datasheet.md, gives the pins, the power-up sequence, the calibration's timing
+and the results with their sources. Two commands, from the project's root:
 
     make main     # the tone through the whole circuit at typical; spectrum in build/main/tone_spectrum.png
     make test     # pytest, then signoff run on every configuration in signoff/
@@ -129,14 +137,18 @@ and parts not built yet.
 
 Other targets: `make layout` builds build/gds/dac_array.gds, `make layout-png` draws docs/dac_array.png
 from it, `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges and writes docs/crossings.md, and `make trim-edges` runs the calibration path with the offsets
-at plus and minus three sigma at ff_hot.
+ranges and writes docs/crossings.md, `make trim-edges` runs the calibration path with the offsets
+at plus and minus three sigma at ff_hot, `make logic-bench` runs the calibration logic's
+self-checking bench and reset test, `make flow` runs the logic through the OpenROAD flow into
+build/flow, and `make datasheet-plots` redraws the datasheet's plots from a signoff run.
 
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command; `signoff help`), ngspice with XSPICE
 and d_cosim, Icarus Verilog, KLayout, Magic and Netgen, GNU make and Python 3.10 or newer with its
-venv module, and the SKY130 kit under $PDK_ROOT.
+venv module, the SKY130 kit under $PDK_ROOT, and OpenROAD-flow-scripts under $FLOW_HOME with its
+yosys and openroad on PATH (the flow's own scripts need python3 with PyYAML; flow/run.sh stops with a
+message when it is missing).
 
 ## Layout of the repository
 
@@ -145,9 +157,10 @@ venv module, and the SKY130 kit under $PDK_ROOT.
 | spice/ | one block a file: dac_array, dac_switches, bias_mirror, ota, lpf, trim_dac, comparator, houvex |
 | layout/ | dac_array.py, the array's klayout.db script, and plot_array.py for its picture |
 | rtl/ | cal_ctrl.sv, the calibration logic |
+| flow/ | the logic's OpenROAD flow: run.sh, its configuration, constraints and timing script |
 | benches/ | ngspice decks, their post-processing scripts and the crossings script |
-| python/houvex/ | modulator, DWA, bench patterns, SNDR and static-level measurements |
-| tests/ | pytest tests; faults/ holds the planted faults, applied to a copy by signoff |
+| python/houvex/ | modulator, DWA, bench patterns, SNDR and static-level measurements, the behavioural model |
+| tests/ | pytest tests; logic/ holds the logic's testbench and reset test; faults/ holds the planted faults, applied to a copy by signoff |
 | signoff/ | houvex.toml and dac_array.toml, the locked limits, the pending list, crossings/ for `make crossings` |
-| mk/ | make fragments: set-up, logic, layout, crossings |
+| mk/ | make fragments: set-up, logic, layout, crossings, flow |
 | docs/ | design notes, the review table, the crossings and the PNG plots |

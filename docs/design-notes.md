@@ -303,6 +303,33 @@ the outputs.
 **A bench's current read as a variable.** In an ngspice `foreach`, `vc$k#branch` is read as the variable
 `k#branch`. Fix: the array bench reads `i(vc$k)`.
 
+## Model
+
+**The block deck's operating point took 4.4 s, and a 64-code trim sweep 5 minutes.** Without starting
+points for the amplifier, the bias and the comparator's latches Newton needed 5,600 iterations. Fix:
+node starting values as in the loop bench, 20 iterations and 0.09 s.
+
+**The comparator's trip point as its own bench finds it took 6.6 s a run.** Its 22 transients of
+12 ns each start from an unguided operating point. Fix: a lean deck with the strobe at 0.5 ns, 3 ns
+transients, starting values and 7 bisection steps over +-5.12 mV (0.08 mV, about a sixth of a trim
+step), 0.9 s. A first version never fired its branch because the decision flag was not declared in
+the constants plot before the loop.
+
+**The first biquad fit read Q = 0.76, 7 % high at 2.5 MHz.** An unweighted fit up to 10 MHz followed
+the amplifier's higher poles. Fix: the fit over 0.1 to 5 MHz, weighted by the response's magnitude,
+f0 = 3.99 MHz and Q = 0.693 at tt.
+
+**The agree bench's static deck could not find its includes.** The benches' includes name $ROOT, which
+signoff sets for its own decks but not for a command's. Fix: the script passes ROOT in ngspice's
+environment.
+
+**The trim step is larger than the trim bench's scale.** The trim current's output-referred gain is
+R2 + R3 + R2 R3 / RL, because RL's current moves with the virtual ground, and the trim bench scales by
+R2 + R3 alone. The whole-circuit sweep in the model's block run reads -21.3 to +20.6 mV at tt, a step
+of 0.66 mV, so the trim bench and the residual budget of the design review (one step) understate both
+the range and the step by about 13 %. The range rows are on the safe side of it, and the trim bench
+keeps its scale for now.
+
 ## Logic bench and flow
 
 **Icarus reported known values as unknown.** In Icarus 13, $isunknown on a concatenation such as

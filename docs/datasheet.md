@@ -1,0 +1,124 @@
+# Houvex datasheet
+
+Houvex is a transmit baseband DAC for SKY130 radio transceivers. A 16-bit word at 20 MHz enters a
+fourth-order error-feedback modulator (optimized-zero FIR noise transfer function) that shapes it into
+33 levels, data-weighted averaging spreads each level over 32 cascoded NMOS current cells of 20 uA,
+and a second-order 4 MHz active-RC filter turns their current into a differential voltage. The band
+is 2.5 MHz at an oversampling ratio of 4. At power-up a calibration trims the output offset with a
+6-bit current at the filter's virtual grounds, so the part needs no tester trim.
+
+The analog blocks are one SPICE cell, houvex (spice/houvex.spice). The calibration logic cal_ctrl
+(rtl/cal_ctrl.sv) is synthesised with the digital part of the radio; the modulator and the DWA are
+specified bit-exactly by python/houvex/modulator.py and python/houvex/dwa.py, which the radio's
+digital implementation must match word for word.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.71 to 1.89 V) | analog supply and ground; VSS also feeds the array's metal4 plate along its top edge |
+| IREF | input | 20 uA into the pin | bias reference, from a current source to VDD |
+| CLK | input | 1.8 V CMOS, 20 MHz | sample clock; D0 to D31 are taken on its rising edge |
+| D0 to D31 | input | 1.8 V CMOS | the DWA's element bits; each 1 raises OUTP - OUTN by one level |
+| TRIM0 to TRIM5 | input | 1.8 V CMOS | trim code from cal_ctrl (32 is zero trim) |
+| SWAP, STROBE | input | 1.8 V CMOS | comparator input swap and strobe, from cal_ctrl |
+| CMP | output | 1.8 V CMOS | comparator decision, to cal_ctrl |
+| OUTP, OUTN | output | common mode about VDD/2 | differential output; full scale (9 levels each side of mid-scale) is about 281 mV peak differential at tt |
+
+cal_ctrl has clk, rst_n (active low, asynchronous assert, released through a two-flop
+synchroniser), cmp in, and trim[5:0], swap, strobe, done and sat out. The modulator must hold
+mid-scale until done rises.
+
+## Power-up sequence
+
+1. VDD, IREF and CLK come up together; IREF may ramp with the supply.
+2. rst_n may be released as the supply ramp ends (the powerup bench releases it at the end of a 1 us
+   ramp of both VDD and IREF, and the calibration holds at every corner).
+3. cal_ctrl waits 16 cycles, searches the trim code (search A), waits one cycle so that the second
+   search strobes on the other phase of the array's mid-scale alternation, searches again with the
+   comparator's inputs swapped (search B), and loads the rounded mean of the two codes.
+4. done rises 139 clock cycles after the release (6.95 us at 20 MHz; the specification's limit is
+   160). The modulator then leaves mid-scale.
+
+sat is raised when either search ends at a range edge (code 0 or 63): the offset then exceeds the
+trim's range of at least 14 mV each side, and the loaded code is the nearest the trim can reach.
+done still rises. The trim holds until the next reset.
+
+## Results
+
+All figures are from the CI run on a clean clone of commit 0105c0a (`bash .ci/run`, which runs `make
+test` and with it `signoff run` on both configurations), at tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+-40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low), and in the fixed-seed
+mismatch runs that each row names. The source column says where a figure comes from: the Python
+model, or ngspice on transistors with the unit current array extracted from its layout and every
+other block on its schematic.
+
+| parameter | condition | limit | value | source |
+|---|---|---|---|---|
+| in-band SNDR | -3 dBFS, 0.80 MHz, 2.5 MHz band, 2^14 samples, 30 mismatch runs at each corner | at least 57 dB | 61.2 dB worst (ff_hot, run 18) | model |
+| in-band SNDR | -3 dBFS, 0.80 MHz, 1024 samples after calibration, no mismatch | at least 59 dB at tt, 57 dB at every corner | 62.4 dB at tt, 62.2 dB worst (ff_hot) | transistors, array extracted |
+| harmonics | as above, tt | | H2 -70.1 dBc, H3 -69.2 dBc | transistors, array extracted |
+| mismatch share of the in-band error | 30 mismatch runs at each corner | | -76.0 dBc worst | model |
+| noise share of the in-band error | .noise of the filter and its sources, an estimate | | -74.0 dBc worst (23.3 to 24.4 uV rms in band) | model |
+| DC shift during a tone | against mid-scale | | 0.025 mV at most | model |
+| model against transistors | static levels of the 33 codes, every corner | at most 0.1 LSB | 0.0117 LSB worst (ff_hot) | model and transistors |
+| INL | 33 static codes | at most 0.25 LSB at tt, 0.5 LSB at every corner | 0.00094 LSB at tt, 0.0051 LSB worst | transistors, array extracted |
+| LSB | one level, differential | | 31.2 mV at tt (27.5 to 34.5 mV over the corners) | transistors, array extracted |
+| unit current spread | 30 mismatch runs at ss_cold | at most 0.5 % | 0.283 % (whole circuit), 0.279 % (array alone) | transistors, array extracted |
+| residual output offset after calibration | every corner, and 30 mismatch runs at tt | at most 2 mV | 0.615 mV at the corners, 1.06 mV in the mismatch runs | transistors, array extracted |
+| residual output offset, power-up sequence | IREF ramping with the supply, reset released as the ramp ends | at most 2 mV | 0.615 mV | transistors, array extracted |
+| offset before calibration | 30 mismatch runs at tt | | -1.79 to 2.25 mV | transistors, array extracted |
+| calibration time | reset release to done | at most 160 cycles | 139 cycles | transistors and cal_ctrl |
+| trim range | half range, output-referred, every corner | at least 14 mV | 16.2 mV worst (the trim bench scales by R2 + R3 and so reads about 13 % low) | transistors, trim DAC alone |
+| power | tt, mid-scale | at most 8 mW | 4.33 mW | transistors, array extracted |
+| amplifier phase margin | differential and common-mode loops, codes 1, 16 and 31 | at least 55 deg | 67.3 deg, 67.2 deg | transistors, array extracted |
+| calibration logic | self-checking bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus |
+| calibration logic, routed | sky130hd, 20 MHz, 5 % derate | 0 violations, slack at least 0 | 0 violations, slack 0.441 ns slow, 0.110 ns fast | OpenROAD |
+
+The residual stays above the 0.5 mV stretch in some runs (worst 1.06 mV, 9 of 33 runs over 0.5 mV), as a 6-bit trim with a
+rounded mean of two searches allows. In some mismatch runs one decision of the search lies within the
+simulator's error of its threshold, where the comparator's own noise decides it in silicon; the
+residuals that such runs reach at different simulator settings all lie inside the limit.
+
+A figure from the model uses the Python model with the block runs of its own corner and mismatch
+run; a figure from the schematic runs the whole circuit in ngspice with every block on its
+schematic and the unit current array extracted from its layout (capacitance only). The model's
+output noise is an estimate from .noise of the filter and its sources: ngspice has no periodic
+noise analysis and its devices are silent in transient, so no transient figure above contains
+device noise.
+
+## Plots
+
+![tone spectrum at tt](tone_spectrum_tt.png)
+
+The tone through the whole circuit at tt, its last 1024 samples (CI run, tt).
+
+![INL of the static levels](inl.png)
+
+The static levels' deviation from the line through codes 0 and 32 at each corner (CI run).
+
+![calibration at tt](cal_settling.png)
+
+The output at mid-scale during the power-up calibration at tt: the two searches, then the loaded code
+(CI run, tt).
+
+![model SNDR over the mismatch runs](model_sndr.png)
+
+The model's in-band SNDR in each mismatch run at each corner (CI run).
+
+![the drawn unit current array](dac_array.png)
+
+The unit current array as drawn by layout/dac_array.py.
+
+The plots are made by benches/plot_datasheet.py and benches/plot_tone.py from the run named above
+(`make datasheet-plots SPEC=build/signoff/houvex/spec`).
+
+## Integration
+
+The unit current array is drawn (layout/dac_array.py, 110.7 by 105.9 um); every other block is
+schematic and must be drawn by the integrator with the same devices. VBN, VBC and C0 to C31 leave
+the array on metal2 at its bottom edge, towards the switches. The array's VSS plate must be tied
+along its top edge, where its rail arithmetic assumes the feed. The filter's capacitors are
+MIM (sky130_fd_pr__cap_mim_m3_1) and its resistors high-resistance poly. Every bench loads the
+output with the upconverter's input as 2 pF on each side and 10 kohm across, besides the comparator
+and 50 fF of wire on each output.
