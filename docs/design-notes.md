@@ -360,14 +360,10 @@ both corners.
 
 ## Open
 
-**Unit spread close to its limit.** In the last CI run the unit bench read 0.14 to 0.45 % over the
-30 runs at ss_cold (0.20 to 0.35 % in the run before, whose netlist order drew other mismatch). The
-row holds, with little margin in its worst run; the drawn array's common-centroid placement and a
-look at the spread of the estimate come with the layout.
-
-**Residual offset over the 0.5 mV stretch.** One of the 30 mismatch runs at tt ends at 0.64 mV,
-within the 2 mV limit. The architecture expects the stretch to stay out of reach of a 6-bit trim with
-this search (design review R10).
+**Residual offset over the 0.5 mV stretch.** In CI's runs (0105c0a) 9 of the 33 calibration runs end
+above 0.5 mV, the worst 1.06 mV (tt, run 30), within the 2 mV limit. The architecture expects the
+stretch to stay out of reach of a 6-bit trim with this search (design review R10); the model's own
+calibration ends at most 0.64 mV off in its 90 runs.
 
 **Common-mode ringing during a slow supply ramp at ss and -40 C.** In the start-up bench's 1 ms ramp both
 outputs swing together at 9 to 12 MHz between about 0.24 and 0.92 V for about 7 us (supply 1.42 V, ss_cold
@@ -409,3 +405,11 @@ In run 30 the filter output at the first strobe of each search (trim code 32) re
 0.314 mV at CI's setting against 0.397 and 0.375 mV at reltol 1e-6, 0.016 and 0.062 mV apart, and
 the two settings decide both first comparisons the opposite way: both sit within those amounts of
 the comparator's threshold, inside its own noise (both runs' waveforms compared strobe by strobe).
+
+**CI over its time budget.** CI on a clean clone of 0105c0a took 37.4 minutes and 242 CPU-minutes.
+The 33 calibration runs alone took 135 CPU-minutes against 93 for the same decks and the same
+results in the run of e408f3f, so the machine ran about 45 % slower, but with the model (8
+CPU-minutes), agree (2.4) and the flow (3) added the budget is not shown met. The three tone runs
+(45 CPU-minutes, each about 15 minutes) start late in signoff's order and set the wall time; the
+calibration's 30 mismatch runs set the CPU time. Left to do: a tone bench that does not search again
+where the cal rows cover the calibration, and a shorter reading after done in the mismatch runs.
