@@ -40,6 +40,7 @@ logic: build/rtl/cal_ctrl.vvp
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	@echo 'open items (signoff/pending):'; cat signoff/pending
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 

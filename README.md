@@ -133,7 +133,8 @@ missing, then make a virtual environment in build/venv with the project's Python
 pytest, matplotlib), so nothing needs to be installed by hand beyond the tools. `make test` is the
 test command that CI runs. Its last line is signoff's verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every check that failed stands in signoff/pending, the list of rows not met
-and parts not built yet.
+and parts not built yet. That list also holds open items that no row checks (CI's time, a crossing
+case), which signoff does not judge; `make test` prints it before the signoff runs.
 
 Other targets: `make layout` builds build/gds/dac_array.gds, `make layout-png` draws docs/dac_array.png
 from it, `make crossings` runs each block's shortest bench at the crossings of the specification's
