@@ -20,7 +20,7 @@ Xtrim vdd 0 ibt trim0 trim1 trim2 trim3 trim4 trim5 vgp vgn trim_dac
 * a forced comparator offset for the range-edge runs: its sign follows swap, as the offset of
 * the comparator's own pair, behind its swap switches, would
 Bcos outp_c outp v = {cmp_offset_mv / 1000} * (v(swap) > {vdd / 2} ? -1 : 1)
-Xcmp vdd 0 outp_c outn swap strobe ibc cmp comparator
+Xcmp vdd 0 outp_c outn swap strobe ibc cmp pa pb comparator
 
 * filter stand-in: the virtual grounds are held, the trim current (sunk from
 * VGP less that from VGN) flows in R3 + R2, 1562 ohm of res_high_po at tt

@@ -23,7 +23,7 @@ Rswp swp_s swp_r 50
 Xbs stb_r 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 Xbw swp_r 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
 
-Xdut vdd 0 inp inn swap strobe ib cmp comparator
+Xdut vdd 0 inp inn swap strobe ib cmp pa pb comparator
 
 * load: the kit buffer that takes CMP into the logic
 Xbc cmp 0 0 vdd vdd cmp_x sky130_fd_sc_hd__buf_2

@@ -63,8 +63,8 @@ alter vofs dc = 0
 alter vswp dc = 0
 alter @vstb[pwl] = [ 0 0 1n 0 ]
 ac lin 1 100k 100k
-let const.gain = abs(v(xdut.pa) - v(xdut.pb))
-noise v(xdut.pa,xdut.pb) vstep dec 20 100k 10g
+let const.gain = abs(v(pa) - v(pb))
+noise v(pa,pb) vstep dec 20 100k 10g
 let const.noise_mv = onoise_total / const.gain * 1000
 setplot const
 

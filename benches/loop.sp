@@ -27,9 +27,11 @@ xarray 0 vbn vbc c0_1 c1_1 c2_1 c3_1 c4_1 c5_1 c6_1 c7_1 c8_1 c9_1 c10_1 c11_1 c
 xswitches vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 + c0_1 c1_1 c2_1 c3_1 c4_1 c5_1 c6_1 c7_1 c8_1 c9_1 c10_1 c11_1 c12_1 c13_1 c14_1 c15_1
-+ c16_1 c17_1 c18_1 c19_1 c20_1 c21_1 c22_1 c23_1 c24_1 c25_1 c26_1 c27_1 c28_1 c29_1 c30_1 c31_1 xp xn dac_switches
++ c16_1 c17_1 c18_1 c19_1 c20_1 c21_1 c22_1 c23_1 c24_1 c25_1 c26_1 c27_1 c28_1 c29_1 c30_1 c31_1 xp xn 
++ s0_1 s1_1 s2_1 s3_1 s4_1 s5_1 s6_1 s7_1 s8_1 s9_1 s10_1 s11_1 s12_1 s13_1 s14_1 s15_1
++ s16_1 s17_1 s18_1 s19_1 s20_1 s21_1 s22_1 s23_1 s24_1 s25_1 s26_1 s27_1 s28_1 s29_1 s30_1 s31_1 dac_switches
 xtrim vdd 0 ibtrim tlo tlo tlo tlo tlo thi vgp vgn trim_dac
-xcmp vdd 0 outp outn lo lo ibcmp cmp comparator
+xcmp vdd 0 outp outn lo lo ibcmp cmp cmp_pa cmp_pb comparator
 * wire loads between the blocks as in the top cell; 10k across and 2 pF
 cwxp xp 0 80f
 cwxn xn 0 80f
@@ -59,9 +61,11 @@ xarray2 0 vbn2 vbc2 c0_2 c1_2 c2_2 c3_2 c4_2 c5_2 c6_2 c7_2 c8_2 c9_2 c10_2 c11_
 xswitches2 vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 + c0_2 c1_2 c2_2 c3_2 c4_2 c5_2 c6_2 c7_2 c8_2 c9_2 c10_2 c11_2 c12_2 c13_2 c14_2 c15_2
-+ c16_2 c17_2 c18_2 c19_2 c20_2 c21_2 c22_2 c23_2 c24_2 c25_2 c26_2 c27_2 c28_2 c29_2 c30_2 c31_2 xp2 xn2 dac_switches
++ c16_2 c17_2 c18_2 c19_2 c20_2 c21_2 c22_2 c23_2 c24_2 c25_2 c26_2 c27_2 c28_2 c29_2 c30_2 c31_2 xp2 xn2 
++ s0_2 s1_2 s2_2 s3_2 s4_2 s5_2 s6_2 s7_2 s8_2 s9_2 s10_2 s11_2 s12_2 s13_2 s14_2 s15_2
++ s16_2 s17_2 s18_2 s19_2 s20_2 s21_2 s22_2 s23_2 s24_2 s25_2 s26_2 s27_2 s28_2 s29_2 s30_2 s31_2 dac_switches
 xtrim2 vdd 0 ibtrim2 tlo tlo tlo tlo tlo thi vgp2 vgn2 trim_dac
-xcmp2 vdd 0 outp2 outn2 lo lo ibcmp2 cmp2 comparator
+xcmp2 vdd 0 outp2 outn2 lo lo ibcmp2 cmp2 cmp2_pa cmp2_pb comparator
 cwxp2 xp2 0 80f
 cwxn2 xn2 0 80f
 cwvgp2 vgp2 0 30f
@@ -206,7 +210,7 @@ rlo los lo 50
 .nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp2.q)=0 v(xcmp2.qb)={vdd}
 * the comparator's preamplifier loads: one side takes the whole tail at the end codes
 .param ncmp_pa={code<16 ? 0.2 : code>16 ? vdd : vdd-0.75} ncmp_pb={code>16 ? 0.2 : code<16 ? vdd : vdd-0.75}
-.nodeset v(xcmp.pa)={ncmp_pa} v(xcmp.pb)={ncmp_pb} v(xcmp2.pa)={ncmp_pa} v(xcmp2.pb)={ncmp_pb}
+.nodeset v(cmp_pa)={ncmp_pa} v(cmp_pb)={ncmp_pb} v(cmp2_pa)={ncmp_pa} v(cmp2_pb)={ncmp_pb}
 
 .control
 * gmin and source stepping pull every latch to its metastable point: if newton fails, fall back

@@ -46,7 +46,7 @@ vu31 ion c31 0
 
 xfilter vdd 0 iop ion vgp vgn outp outn ibota lpf
 xtrim vdd 0 ibtrim trim0 trim1 trim2 trim3 trim4 trim5 vgp vgn trim_dac
-xcmp vdd 0 outp outn low low ibcmp cmp comparator
+xcmp vdd 0 outp outn low low ibcmp cmp cmp_pa cmp_pb comparator
 
 * wire loads as in the top cell, and the upconverter's input
 cw1 iop 0 80f

@@ -21,7 +21,7 @@ rstb stb_s stb_r 50
 rswp swp_s swp_r 50
 xbs stb_r 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 xbw swp_r 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
-xdut vdd 0 inp inn swap strobe ib cmp comparator
+xdut vdd 0 inp inn swap strobe ib cmp pa pb comparator
 xbc cmp 0 0 vdd vdd cmp_x sky130_fd_sc_hd__buf_2
 
 * the latch precharged, the set-reset state low

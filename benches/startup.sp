@@ -124,8 +124,8 @@ conb outnb 0 2p
 
 .control
 save outpa outna outpb outnb vdda
-foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
-  save xa.xswitches.$n xb.xswitches.$n
+foreach n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
+  save xa.$n xb.$n
 end
 run
 let cma = (v(outpa) + v(outna)) / 2
@@ -147,9 +147,9 @@ let lo = vs[last] / 4
 let code_a = 0
 let code_b = 0
 let unlatched = 0
-foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
-  let sa = v(xa.xswitches.$n)
-  let sb = v(xb.xswitches.$n)
+foreach n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
+  let sa = v(xa.$n)
+  let sb = v(xb.$n)
   let code_a = code_a + (sa[last] lt lo)
   let code_b = code_b + (sb[last] lt lo)
   let unlatched = unlatched + (sa[last] ge lo) * (sa[last] le 3 * lo)
@@ -157,12 +157,12 @@ foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu1
 end
 * element by element: data high leaves s low, data low leaves s high
 let off_data = 0
-foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s
-  let sa = v(xa.xswitches.$n)
+foreach n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
+  let sa = v(xa.$n)
   let off_data = off_data + (sa[last] gt lo)
 end
-foreach n xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
-  let sa = v(xa.xswitches.$n)
+foreach n s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
+  let sa = v(xa.$n)
   let off_data = off_data + (sa[last] lt 3 * lo)
 end
 if (code_a ne 16) or (off_data gt 0) or (unlatched gt 0)

@@ -1,4 +1,6 @@
-.subckt comparator VDD VSS INP INN SWAP STROBE IB CMP
+* PA and PB, the preamplifier's outputs, are ports so that benches read its gain and noise at the
+* block's edge once it is drawn; the whole circuit leaves them open
+.subckt comparator VDD VSS INP INN SWAP STROBE IB CMP PA PB
 
 * swap control
 XMSWP swapb SWAP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,21 +25,21 @@ XMT2 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=
 
 * preamplifier
 * input pair in weak inversion, 66 um2 each for 0.6 mV pair sigma
-XMIA pb ina tail VSS sky130_fd_pr__nfet_01v8 w=60 l=1.1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMIB pa inb tail VSS sky130_fd_pr__nfet_01v8 w=60 l=1.1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMIA PB ina tail VSS sky130_fd_pr__nfet_01v8 w=60 l=1.1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMIB PA inb tail VSS sky130_fd_pr__nfet_01v8 w=60 l=1.1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * 75 kohm loads drop 0.7 V for a gain near 15, and the latch inputs sit
 * near 1.1 V where its pair has gain; 110 um2 each for matching
-XRLA VDD pa VSS sky130_fd_pr__res_high_po_0p69 l=158
-XRLB VDD pb VSS sky130_fd_pr__res_high_po_0p69 l=158
+XRLA VDD PA VSS sky130_fd_pr__res_high_po_0p69 l=158
+XRLB VDD PB VSS sky130_fd_pr__res_high_po_0p69 l=158
 * output pole near 9 MHz limits the noise bandwidth and soaks up kick-back
-XCA pa VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCB pb VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCA PA VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCB PB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * clocked latch, precharged high while STROBE is low
 * a small tail slows the integration, so the input pair sets the decision
 XMLT lt STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLA xa pa lt VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLB xb pb lt VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLA xa PA lt VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLB xb PB lt VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cross-coupled pairs longer than minimum: their mismatch is divided only by
 * the input pair's integration gain
 XMNA ya yb xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
