@@ -1,8 +1,6 @@
 PATTERNS = build/patterns
-RELEASE_CYCLE = 40
-DONE_CYCLE = 179
-TONE_HOLD = 181
-TONE_CYCLES = 1237
+TONE_HOLD = 60
+TONE_CYCLES = 1116
 CAL_CYCLES = 220
 
 include mk/setup.mk
@@ -26,7 +24,7 @@ $(PATTERNS)/midscale.inc: python/houvex/patterns.py python/houvex/dwa.py | $(VEN
 	mkdir -p $(PATTERNS)
 	PYTHONPATH=python $(PYTHON) -m houvex.patterns midscale --cycles $(CAL_CYCLES) --out $@
 
-$(PATTERNS)/tone.inc: python/houvex/patterns.py python/houvex/dwa.py python/houvex/modulator.py | $(VENV_DONE)
+$(PATTERNS)/tone.inc: python/houvex/patterns.py python/houvex/dwa.py python/houvex/modulator.py Makefile | $(VENV_DONE)
 	mkdir -p $(PATTERNS)
 	PYTHONPATH=python $(PYTHON) -m houvex.patterns tone --hold $(TONE_HOLD) --cycles $(TONE_CYCLES) --out $@
 
@@ -38,19 +36,46 @@ include mk/logic.mk
 
 logic: build/rtl/cal_ctrl.vvp
 
+# signoff's configurations: the whole circuit's on every core, and beside it the drawn blocks' one
+# after another on two (their DRC, LVS and extraction are serial and short of work for eight); each
+# one's report is printed once all have ended, the whole circuit's last, then every verdict
+DRAWN_CONFIGS = $(filter-out signoff/houvex.toml %.limits.toml,$(wildcard signoff/*.toml))
+TEST_LOGS = build/test
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo 'open items (signoff/pending):'; cat signoff/pending
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; done
+	@rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS)
+	@echo "signoff run: $(DRAWN_CONFIGS) on two cores, beside signoff/houvex.toml"
+	@( status=0; for config in $(DRAWN_CONFIGS); do \
+	    signoff run -j 2 $$config > $(TEST_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; done; \
+	    exit $$status ) & drawn=$$!; \
+	  signoff run signoff/houvex.toml > $(TEST_LOGS)/houvex.log 2>&1; whole=$$?; \
+	  wait $$drawn; blocks=$$?; \
+	  for config in $(DRAWN_CONFIGS) signoff/houvex.toml; do \
+	    echo "== signoff run $$config"; cat $(TEST_LOGS)/$$(basename $$config .toml).log; done; \
+	  echo "verdicts:"; for config in $(DRAWN_CONFIGS) signoff/houvex.toml; do \
+	    echo "$$config: $$(tail -n 1 $(TEST_LOGS)/$$(basename $$config .toml).log)"; done; \
+	  test $$whole -eq 0 && test $$blocks -eq 0
 
 clean:
 	rm -rf build
 
-# the main job: the tone through the whole circuit at typical, and its spectrum
+# the main job: the tone through the whole circuit at typical, and its spectrum. The run takes
+# minutes of one core, so its progress (the deck's "tone:" lines, every 5 us of circuit time) is
+# shown from its log while it runs; signoff's own output follows at the end
+MAIN_LOG = build/main/spec/tone/tt/run.log
 main: all
-	signoff sim signoff/houvex.toml tone --corner tt --samples 0 --out build/main
+	@echo "main: the tone bench at tt, 55.8 us of the whole circuit on transistors with the drawn blocks"
+	@echo "main: extracted; about 10 to 15 minutes of one core. Progress every 5 us of circuit time:"
+	@rm -rf build/main; mkdir -p build/main
+	@signoff sim signoff/houvex.toml tone --corner tt --samples 0 --out build/main > build/main.log 2>&1 & pid=$$!; \
+	  shown=0; while kill -0 $$pid 2>/dev/null; do sleep 5; \
+	    count=$$(grep -c '^tone:' $(MAIN_LOG) 2>/dev/null); count=$${count:-0}; \
+	    if [ $$count -gt $$shown ]; then grep '^tone:' $(MAIN_LOG) | tail -n +$$((shown + 1)); shown=$$count; fi; \
+	  done; wait $$pid; status=$$?; cat build/main.log; exit $$status
 	$(PYTHON) benches/plot_tone.py build/main/spec/tone/tt build/main/tone_spectrum.png
+	@echo "main: spectrum in build/main/tone_spectrum.png"
 
 # the datasheet's plots from a signoff run's spec folder
 SPEC ?= build/signoff/houvex/spec

@@ -11,7 +11,11 @@ vdda vdda 0 PWL(0 0 1u {vdd})
 vrst rstn_src 0 PWL(0 0 2.01u 0 2.0102u {vdd})
 rrst rstn_src rstn_in 50
 
-.save v(outp) v(outn) v(done) v(sat) v(vdda) v(vref) i(vdda)
+* 1 in the mismatch runs, 0 at the corners: the repeated reading and the settling record are made at
+* the corners alone (cal_repeat is judged there, and the datasheet plots the tt run's record)
+vmm mm 0 {MC_MM_SWITCH}
+
+.save v(outp) v(outn) v(done) v(sat) v(vdda) v(vref) i(vdda) v(mm)
 * two settings: up to done, device bypass and chgtol 1e-13, which in run 22 at tt left the
 * comparator's input within 0.05 mV of a run without them at every strobe, but the loaded
 * code of several mismatch runs follows the setting (docs/design-notes.md, Open); from done on, where the
@@ -25,36 +29,46 @@ stop when v(done) > 0.8
 run
 * a run whose done never rose has ended here: a further resume would start it again from zero
 let tnow = time[length(time) - 1]
+let mismatch = v(mm)[0]
 if tnow < 10.6u
   delete all
   option bypass=0 chgtol=1e-14 reltol=1e-4
+  * a mismatch run ends after its one reading, 1.1 us after done
+  if mismatch > 0.5
+    let tend = tnow + 1.1u
+    stop when time > $&tend
+  end
   resume
 end
 let vd = v(outp) - v(outn)
 * for the datasheet's settling plot
-set wr_singlescale
-wrdata cal.txt vd v(done)
+if mismatch < 0.5
+  set wr_singlescale
+  wrdata cal.txt vd v(done)
+end
 let pa = -i(vdda) * v(vdda)
 meas tran before avg vd from=1.6u to=2.0u
 let half = mean(v(vref)) / 2
 meas tran tdone when v(done)=$&half rise=1
-* 0.45 us after done for the last trim step to settle, then twelve periods, and twelve more read
-* again to show the simulator's floor; a later done runs past the end and voids the run
+* 0.45 us after done for the last trim step to settle, then twelve periods, and at the corners twelve
+* more read again to show the simulator's floor; a later done runs past the end and voids the run
 let t1 = tdone + 0.45u
 let t2 = tdone + 1.05u
 let t3 = tdone + 1.65u
 meas tran after avg vd from=$&t1 to=$&t2
-meas tran again avg vd from=$&t2 to=$&t3
 meas tran pavg avg pa from=$&t1 to=$&t2
 let offset_before_mv = 1000 * before
 let residual_mv = 1000 * abs(after)
-let repeat_mv = 1000 * abs(again - after)
+if mismatch < 0.5
+  meas tran again avg vd from=$&t2 to=$&t3
+  let repeat_mv = 1000 * abs(again - after)
+  echo "repeat_mv = $&repeat_mv"
+end
 * rising clock edges from reset release to done, counting the first at 2.025 us
 let done_cycles = floor((tdone - 2.025u) / 50n) + 1
 let power_mw = 1000 * (pavg + 20u * mean(v(vref)))
 echo "offset_before_mv = $&offset_before_mv"
 echo "residual_mv = $&residual_mv"
-echo "repeat_mv = $&repeat_mv"
 echo "done_cycles = $&done_cycles"
 echo "power_mw = $&power_mw"
 .endc
