@@ -33,11 +33,13 @@ let mismatch = v(mm)[0]
 if tnow < 10.6u
   delete all
   option bypass=0 chgtol=1e-14 reltol=1e-4
-  * a mismatch run ends after its one reading, 1.1 us after done
+  * a mismatch run ends after its one reading, 0.7 us after done, a corner run after its power
+  * reading, 1.1 us after done
+  let tend = tnow + 1.1u
   if mismatch > 0.5
-    let tend = tnow + 1.1u
-    stop when time > $&tend
+    let tend = tnow + 0.7u
   end
+  stop when time > $&tend
   resume
 end
 let vd = v(outp) - v(outn)
@@ -50,26 +52,29 @@ let pa = -i(vdda) * v(vdda)
 meas tran before avg vd from=1.6u to=2.0u
 let half = mean(v(vref)) / 2
 meas tran tdone when v(done)=$&half rise=1
-* 0.45 us after done for the last trim step to settle, then twelve periods, and at the corners twelve
-* more read again to show the simulator's floor; a later done runs past the end and voids the run
+* 0.45 us after done for the last trim step to settle, then four periods, an even count that cancels
+* the mid-scale ripple (over 2, 4, 8 and 12 periods the same run reads within 0.0001 mV); at the
+* corners the next four are read again to show the simulator's floor, and power over twelve; a
+* later done runs past the end and voids the run
 let t1 = tdone + 0.45u
-let t2 = tdone + 1.05u
-let t3 = tdone + 1.65u
+let t2 = tdone + 0.65u
+let t3 = tdone + 0.85u
+let t4 = tdone + 1.05u
 meas tran after avg vd from=$&t1 to=$&t2
-meas tran pavg avg pa from=$&t1 to=$&t2
 let offset_before_mv = 1000 * before
 let residual_mv = 1000 * abs(after)
 if mismatch < 0.5
   meas tran again avg vd from=$&t2 to=$&t3
+  meas tran pavg avg pa from=$&t1 to=$&t4
   let repeat_mv = 1000 * abs(again - after)
+  let power_mw = 1000 * (pavg + 20u * mean(v(vref)))
   echo "repeat_mv = $&repeat_mv"
+  echo "power_mw = $&power_mw"
 end
 * rising clock edges from reset release to done, counting the first at 2.025 us
 let done_cycles = floor((tdone - 2.025u) / 50n) + 1
-let power_mw = 1000 * (pavg + 20u * mean(v(vref)))
 echo "offset_before_mv = $&offset_before_mv"
 echo "residual_mv = $&residual_mv"
 echo "done_cycles = $&done_cycles"
-echo "power_mw = $&power_mw"
 .endc
 .end

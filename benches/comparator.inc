@@ -45,7 +45,10 @@ let noise_mv = 0
 let supply_ua = 0
 alter @vstb[pwl] = [ 0 0 5n 0 5.2n $&high 20n $&high ]
 
-* trip point by bisection, one strobe a step, to 10 uV
+* trip point by bisection, one strobe a step, to 10 uV. Each step starts from the operating
+* point with the strobe low: the latch precharged, and the set-reset latch in whatever state
+* Newton finds, at times its metastable point, which the decision then sets or resets; so its
+* wiring must not reach the latch or the inputs (layout/comparator.py gives it rows of its own)
 let pass = 0
 while pass lt 2
   setplot const

@@ -96,7 +96,8 @@ iin iop ion dc 0 ac 0.5
 .nodeset v(xfilter.xamp.xcore.cmc)={vdd-1} v(xfilter.xamp.xcore.tail)=0.24
 .nodeset v(xfilter.xamp.xcore.d1p)=0.52 v(xfilter.xamp.xcore.d1n)=0.52 v(xfilter.xamp.xcore.su)=0
 .nodeset v(xbias.npr)={vdd-0.85} v(iref)=0.85 v(vbn)=0.85 v(vbc)=1.3
-.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp.pa)={vdd-0.75} v(xcmp.pb)={vdd-0.75}
+* the comparator's preamplifier outputs, at its ports (its inner nets exist only on its schematic)
+.nodeset v(cmp_pa)={vdd-0.75} v(cmp_pb)={vdd-0.75}
 
 .control
 set wr_singlescale

@@ -24,14 +24,17 @@ xbw swp_r 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
 xdut vdd 0 inp inn swap strobe ib cmp pa pb comparator
 xbc cmp 0 0 vdd vdd cmp_x sky130_fd_sc_hd__buf_2
 
-* the latch precharged, the set-reset state low
-.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.pa)={vdd-0.75} v(xdut.pb)={vdd-0.75} v(xdut.tail)=0.2
-.nodeset v(xdut.ya)={vdd} v(xdut.yb)={vdd} v(xdut.xa)={vdd} v(xdut.xb)={vdd}
+* starting points at the comparator's ports only, so that the deck runs on the drawn block as on its
+* schematic: the preamplifier's outputs; the strobe is low at the operating point, so the latch is
+* precharged, and whatever state the set-reset latch starts in, the decision sets or resets it
+.nodeset v(pa)={vdd-0.75} v(pb)={vdd-0.75}
 
 .control
-* the input settles in the operating point; the strobe rises 0.5 ns in and the latch and its
-* set-reset state have decided 1 ns later at every corner. Seven halvings of +-5.12 mV leave
-* 0.08 mV, a sixth of a trim step, which is all that the calibration's search resolves
+* the input settles in the operating point; the strobe rises 0.5 ns in. The drawn comparator
+* decides 0.25 mV in 2.5 ns at ss_cold (its wiring), and 0.04 mV, the least that the last step
+* can leave, about 0.6 ns later: CMP is read 4.5 ns after the strobe (at 3 ns it read 0.28 mV
+* for a trip point of 0). Seven halvings of +-5.12 mV leave 0.08 mV, a sixth of a trim step,
+* which is all that the calibration's search resolves
 op
 setplot const
 let vsup = op1.v(vdd)
@@ -49,7 +52,7 @@ while pass lt 2
     let mid = (low_mv + high_mv) / 2
     let mid_v = mid / 1000
     alter vofs dc = $&mid_v
-    tran 20p 3n
+    tran 20p 5n
     * with the inputs swapped the answer is inverted
     let const.above = (v(cmp)[length(v(cmp)) - 1] gt const.vsup / 2) ne const.pass
     if const.above

@@ -1,15 +1,18 @@
-# the drawn array: its layout script, built into build/gds
+# the drawn blocks: each block's klayout.db script, built into build/gds
 KLAYOUT ?= klayout
+DRAWN = dac_array dac_switches comparator
 
-layout: build/gds/dac_array.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/dac_array.gds: layout/dac_array.py
-	@command -v $(KLAYOUT) >/dev/null || { echo "layout: $(KLAYOUT) not found; the array's GDS needs KLayout" >&2; exit 1; }
+build/gds/%.gds: layout/%.py
+	@command -v $(KLAYOUT) >/dev/null || { echo "layout: $(KLAYOUT) not found; the drawn blocks' GDS needs KLayout" >&2; exit 1; }
 	mkdir -p build/gds
-	$(KLAYOUT) -b -r layout/dac_array.py -rd out=$@
+	$(KLAYOUT) -b -r $< -rd out=$@
 
-# the drawn array's picture for the datasheet
+# the drawn blocks' pictures for the datasheet
 .PHONY: layout-png
-layout-png: build/gds/dac_array.gds layout/plot_array.py
+layout-png: $(DRAWN:%=docs/%.png)
+
+docs/%.png: build/gds/%.gds layout/plot_layout.py
 	@command -v $(KLAYOUT) >/dev/null || { echo "layout-png: $(KLAYOUT) not found" >&2; exit 1; }
-	$(KLAYOUT) -zz -r layout/plot_array.py -rd gds=build/gds/dac_array.gds -rd png=docs/dac_array.png
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@

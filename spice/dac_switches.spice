@@ -2,39 +2,38 @@
 * switch pair from the array's c<k> to iop/ion; the shared clock buffer
 * S<k>, element k's slave output (low: C<k> steered to IOP), is a port so that benches read and
 * set the element's state at the block's edge once it is drawn; the whole circuit leaves it open
+* as drawn by layout/dac_switches.py: ad/as/pd/ps are each device's share of its drawn diffusion as
+* Magic extracts it (end nodes 0.29 um wide, perimeter all round; a shared 0.4 um middle node or the
+* master's 0.21 um series node split in half). Wire capacitance comes from the extraction.
 .subckt dac_element VDD VSS CLK CLKB D C IOP ION S
 
-* master, transparent while CLK is low (c2mos, inverting)
-XM1 n1 D   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM2 mn CLK n1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM3 mn CLKB n2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM4 n2 D   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM5 mp mn  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM6 mp mn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* master, transparent while CLK is low (c2mos, inverting); one row of pmos over one of nmos
+XM1 n1 D   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.084 pd=0.63 ps=0.82
+XM2 mn CLK n1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+XM3 mn CLKB n2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+XM4 n2 D   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.084 pd=0.63 ps=0.82
+XM5 mp mn  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.084 pd=1.42 ps=0.82
+XM6 mp mn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.084 pd=1.42 ps=0.82
 
 * slave, transparent while CLK is high: one cross-coupled pair gives both phases with equal delay
-XM7  S  sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM8  S  sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM9  sb S  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM10 sb S  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM7  S  sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.084 pd=1.42 ps=0.82
+XM8  S  sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.084 pd=1.42 ps=0.82
+XM9  sb S  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.084 pd=1.42 ps=0.82
+XM10 sb S  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.084 pd=1.42 ps=0.82
 * write path overpowers the 0.42 um pmos of the pair
-XM11 S  mp t   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XM12 sb mn t   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM11 S  mp t   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.3 pd=3.58 ps=1.9
+XM12 sb mn t   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.3 pd=3.58 ps=1.9
 XM13 t  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch drivers: strong pull-up, weak pull-down, so the rising gate leads and the crossing is high
-XM14 gp S  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM15 gp S  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM16 gn sb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM17 gn sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM14 gp S  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2 pd=2.58 ps=1.4
+XM15 gp S  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.084 pd=1.42 ps=0.82
+XM16 gn sb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2 pd=2.58 ps=1.4
+XM17 gn sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.084 pd=1.42 ps=0.82
 
-* switches in triode at the summing-node voltage
-XMSP IOP gp C VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSN ION gn C VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-
-* estimated wire to the array's cascode drain
-CW1 C VSS 10f
+* switches in triode at the summing-node voltage; c is their shared middle node
+XMSP IOP gp C VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.4 pd=4.58 ps=2.4
+XMSN ION gn C VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.4 pd=4.58 ps=2.4
 .ends dac_element
 
 .subckt dac_switches VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -44,13 +43,15 @@ CW1 C VSS 10f
 + S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
 + S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31
 
-* clock buffer: two stages to the latches' clock, one more for its complement
-XMB1 ck1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 ck1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB3 ckp ck1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB4 ckp ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB5 ckn ckp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB6 ckn ckp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clock buffer: two stages to the latches' clock, one more for its complement; drawn as fingers of
+* w=2 (pmos) and w=1 (nmos) on 0.4 um nodes, outputs on the inner nodes: XMB3 4 fingers, XMB4 4,
+* XMB5 2, XMB6 2. ckp and ckn reach the 8 groups of 4 elements through two H-trees
+XMB1 ck1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.8 as=0.8 pd=4.8 ps=4.8
+XMB2 ck1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+XMB3 ckp ck1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.6 as=2.4 pd=9.6 ps=14.4
+XMB4 ckp ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.8 as=1.2 pd=5.6 ps=8.4
+XMB5 ckn ckp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.8 as=1.6 pd=4.8 ps=9.6
+XMB6 ckn ckp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.4 as=0.8 pd=2.8 ps=5.6
 
 * elements
 XU0 VDD VSS ckp ckn D0 C0 IOP ION S0 dac_element
@@ -86,9 +87,4 @@ XU29 VDD VSS ckp ckn D29 C29 IOP ION S29 dac_element
 XU30 VDD VSS ckp ckn D30 C30 IOP ION S30 dac_element
 XU31 VDD VSS ckp ckn D31 C31 IOP ION S31 dac_element
 
-* estimated wire loads
-CW1 IOP VSS 60f
-CW2 ION VSS 60f
-CW3 ckp VSS 40f
-CW4 ckn VSS 40f
 .ends dac_switches

@@ -1,7 +1,7 @@
 import pya
 
-GDS = globals().get("gds", "build/gds/dac_array.gds")
-PNG = globals().get("png", "docs/dac_array.png")
+GDS = globals()["gds"]
+PNG = globals()["png"]
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
@@ -9,7 +9,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# drawn layers in kit colours, metal4 (the vss plate) left out so the devices show
+# drawn layers in kit colours; metal4 (the array's vss plate) and above left out so the devices show
 SHOWN = {(65, 20): "#00cc66", (65, 44): "#996633", (66, 20): "#ff0000", (67, 20): "#cc66ff",
          (68, 20): "#3366ff", (69, 20): "#ff66cc", (70, 20): "#33cccc", (93, 44): None, (94, 20): None,
          (95, 20): None, (66, 44): None, (67, 44): None, (68, 44): None, (69, 44): None, (70, 44): None,
@@ -26,6 +26,9 @@ while not it.at_end():
     view.set_layer_properties(it, lp)
     it.next()
 
+# the longer side 900 pixels, the other following the drawn cell's own aspect ratio
+box = view.cellview(0).layout().top_cell().dbbox()
+scale = 900 / max(box.width(), box.height())
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 900, 860)
+view.save_image(PNG, max(200, round(scale * box.width())), max(200, round(scale * box.height())))
