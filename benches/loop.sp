@@ -27,7 +27,7 @@ xarray 0 vbn vbc c0_1 c1_1 c2_1 c3_1 c4_1 c5_1 c6_1 c7_1 c8_1 c9_1 c10_1 c11_1 c
 xswitches vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 + c0_1 c1_1 c2_1 c3_1 c4_1 c5_1 c6_1 c7_1 c8_1 c9_1 c10_1 c11_1 c12_1 c13_1 c14_1 c15_1
-+ c16_1 c17_1 c18_1 c19_1 c20_1 c21_1 c22_1 c23_1 c24_1 c25_1 c26_1 c27_1 c28_1 c29_1 c30_1 c31_1 xp xn 
++ c16_1 c17_1 c18_1 c19_1 c20_1 c21_1 c22_1 c23_1 c24_1 c25_1 c26_1 c27_1 c28_1 c29_1 c30_1 c31_1 iop_1 ion_1
 + s0_1 s1_1 s2_1 s3_1 s4_1 s5_1 s6_1 s7_1 s8_1 s9_1 s10_1 s11_1 s12_1 s13_1 s14_1 s15_1
 + s16_1 s17_1 s18_1 s19_1 s20_1 s21_1 s22_1 s23_1 s24_1 s25_1 s26_1 s27_1 s28_1 s29_1 s30_1 s31_1 dac_switches
 xtrim vdd 0 ibtrim tlo tlo tlo tlo tlo thi vgp vgn trim_dac
@@ -61,7 +61,7 @@ xarray2 0 vbn2 vbc2 c0_2 c1_2 c2_2 c3_2 c4_2 c5_2 c6_2 c7_2 c8_2 c9_2 c10_2 c11_
 xswitches2 vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 + c0_2 c1_2 c2_2 c3_2 c4_2 c5_2 c6_2 c7_2 c8_2 c9_2 c10_2 c11_2 c12_2 c13_2 c14_2 c15_2
-+ c16_2 c17_2 c18_2 c19_2 c20_2 c21_2 c22_2 c23_2 c24_2 c25_2 c26_2 c27_2 c28_2 c29_2 c30_2 c31_2 xp2 xn2 
++ c16_2 c17_2 c18_2 c19_2 c20_2 c21_2 c22_2 c23_2 c24_2 c25_2 c26_2 c27_2 c28_2 c29_2 c30_2 c31_2 iop_2 ion_2
 + s0_2 s1_2 s2_2 s3_2 s4_2 s5_2 s6_2 s7_2 s8_2 s9_2 s10_2 s11_2 s12_2 s13_2 s14_2 s15_2
 + s16_2 s17_2 s18_2 s19_2 s20_2 s21_2 s22_2 s23_2 s24_2 s25_2 s26_2 s27_2 s28_2 s29_2 s30_2 s31_2 dac_switches
 xtrim2 vdd 0 ibtrim2 tlo tlo tlo tlo tlo thi vgp2 vgn2 trim_dac
@@ -152,69 +152,106 @@ rthi this thi 50
 vlo los 0 0
 rlo los lo 50
 
-* the master follows its data line while the clock is low; the slave holds whatever state the
-* operating point starts it in, so each is started in its element's state: s low steers to iop
-.nodeset v(xswitches.xu0.s)={vdd-dk(0)} v(xswitches.xu0.sb)={dk(0)} v(xswitches2.xu0.s)={vdd-dk(0)} v(xswitches2.xu0.sb)={dk(0)}
-.nodeset v(xswitches.xu1.s)={vdd-dk(1)} v(xswitches.xu1.sb)={dk(1)} v(xswitches2.xu1.s)={vdd-dk(1)} v(xswitches2.xu1.sb)={dk(1)}
-.nodeset v(xswitches.xu2.s)={vdd-dk(2)} v(xswitches.xu2.sb)={dk(2)} v(xswitches2.xu2.s)={vdd-dk(2)} v(xswitches2.xu2.sb)={dk(2)}
-.nodeset v(xswitches.xu3.s)={vdd-dk(3)} v(xswitches.xu3.sb)={dk(3)} v(xswitches2.xu3.s)={vdd-dk(3)} v(xswitches2.xu3.sb)={dk(3)}
-.nodeset v(xswitches.xu4.s)={vdd-dk(4)} v(xswitches.xu4.sb)={dk(4)} v(xswitches2.xu4.s)={vdd-dk(4)} v(xswitches2.xu4.sb)={dk(4)}
-.nodeset v(xswitches.xu5.s)={vdd-dk(5)} v(xswitches.xu5.sb)={dk(5)} v(xswitches2.xu5.s)={vdd-dk(5)} v(xswitches2.xu5.sb)={dk(5)}
-.nodeset v(xswitches.xu6.s)={vdd-dk(6)} v(xswitches.xu6.sb)={dk(6)} v(xswitches2.xu6.s)={vdd-dk(6)} v(xswitches2.xu6.sb)={dk(6)}
-.nodeset v(xswitches.xu7.s)={vdd-dk(7)} v(xswitches.xu7.sb)={dk(7)} v(xswitches2.xu7.s)={vdd-dk(7)} v(xswitches2.xu7.sb)={dk(7)}
-.nodeset v(xswitches.xu8.s)={vdd-dk(8)} v(xswitches.xu8.sb)={dk(8)} v(xswitches2.xu8.s)={vdd-dk(8)} v(xswitches2.xu8.sb)={dk(8)}
-.nodeset v(xswitches.xu9.s)={vdd-dk(9)} v(xswitches.xu9.sb)={dk(9)} v(xswitches2.xu9.s)={vdd-dk(9)} v(xswitches2.xu9.sb)={dk(9)}
-.nodeset v(xswitches.xu10.s)={vdd-dk(10)} v(xswitches.xu10.sb)={dk(10)} v(xswitches2.xu10.s)={vdd-dk(10)} v(xswitches2.xu10.sb)={dk(10)}
-.nodeset v(xswitches.xu11.s)={vdd-dk(11)} v(xswitches.xu11.sb)={dk(11)} v(xswitches2.xu11.s)={vdd-dk(11)} v(xswitches2.xu11.sb)={dk(11)}
-.nodeset v(xswitches.xu12.s)={vdd-dk(12)} v(xswitches.xu12.sb)={dk(12)} v(xswitches2.xu12.s)={vdd-dk(12)} v(xswitches2.xu12.sb)={dk(12)}
-.nodeset v(xswitches.xu13.s)={vdd-dk(13)} v(xswitches.xu13.sb)={dk(13)} v(xswitches2.xu13.s)={vdd-dk(13)} v(xswitches2.xu13.sb)={dk(13)}
-.nodeset v(xswitches.xu14.s)={vdd-dk(14)} v(xswitches.xu14.sb)={dk(14)} v(xswitches2.xu14.s)={vdd-dk(14)} v(xswitches2.xu14.sb)={dk(14)}
-.nodeset v(xswitches.xu15.s)={vdd-dk(15)} v(xswitches.xu15.sb)={dk(15)} v(xswitches2.xu15.s)={vdd-dk(15)} v(xswitches2.xu15.sb)={dk(15)}
-.nodeset v(xswitches.xu16.s)={vdd-dk(16)} v(xswitches.xu16.sb)={dk(16)} v(xswitches2.xu16.s)={vdd-dk(16)} v(xswitches2.xu16.sb)={dk(16)}
-.nodeset v(xswitches.xu17.s)={vdd-dk(17)} v(xswitches.xu17.sb)={dk(17)} v(xswitches2.xu17.s)={vdd-dk(17)} v(xswitches2.xu17.sb)={dk(17)}
-.nodeset v(xswitches.xu18.s)={vdd-dk(18)} v(xswitches.xu18.sb)={dk(18)} v(xswitches2.xu18.s)={vdd-dk(18)} v(xswitches2.xu18.sb)={dk(18)}
-.nodeset v(xswitches.xu19.s)={vdd-dk(19)} v(xswitches.xu19.sb)={dk(19)} v(xswitches2.xu19.s)={vdd-dk(19)} v(xswitches2.xu19.sb)={dk(19)}
-.nodeset v(xswitches.xu20.s)={vdd-dk(20)} v(xswitches.xu20.sb)={dk(20)} v(xswitches2.xu20.s)={vdd-dk(20)} v(xswitches2.xu20.sb)={dk(20)}
-.nodeset v(xswitches.xu21.s)={vdd-dk(21)} v(xswitches.xu21.sb)={dk(21)} v(xswitches2.xu21.s)={vdd-dk(21)} v(xswitches2.xu21.sb)={dk(21)}
-.nodeset v(xswitches.xu22.s)={vdd-dk(22)} v(xswitches.xu22.sb)={dk(22)} v(xswitches2.xu22.s)={vdd-dk(22)} v(xswitches2.xu22.sb)={dk(22)}
-.nodeset v(xswitches.xu23.s)={vdd-dk(23)} v(xswitches.xu23.sb)={dk(23)} v(xswitches2.xu23.s)={vdd-dk(23)} v(xswitches2.xu23.sb)={dk(23)}
-.nodeset v(xswitches.xu24.s)={vdd-dk(24)} v(xswitches.xu24.sb)={dk(24)} v(xswitches2.xu24.s)={vdd-dk(24)} v(xswitches2.xu24.sb)={dk(24)}
-.nodeset v(xswitches.xu25.s)={vdd-dk(25)} v(xswitches.xu25.sb)={dk(25)} v(xswitches2.xu25.s)={vdd-dk(25)} v(xswitches2.xu25.sb)={dk(25)}
-.nodeset v(xswitches.xu26.s)={vdd-dk(26)} v(xswitches.xu26.sb)={dk(26)} v(xswitches2.xu26.s)={vdd-dk(26)} v(xswitches2.xu26.sb)={dk(26)}
-.nodeset v(xswitches.xu27.s)={vdd-dk(27)} v(xswitches.xu27.sb)={dk(27)} v(xswitches2.xu27.s)={vdd-dk(27)} v(xswitches2.xu27.sb)={dk(27)}
-.nodeset v(xswitches.xu28.s)={vdd-dk(28)} v(xswitches.xu28.sb)={dk(28)} v(xswitches2.xu28.s)={vdd-dk(28)} v(xswitches2.xu28.sb)={dk(28)}
-.nodeset v(xswitches.xu29.s)={vdd-dk(29)} v(xswitches.xu29.sb)={dk(29)} v(xswitches2.xu29.s)={vdd-dk(29)} v(xswitches2.xu29.sb)={dk(29)}
-.nodeset v(xswitches.xu30.s)={vdd-dk(30)} v(xswitches.xu30.sb)={dk(30)} v(xswitches2.xu30.s)={vdd-dk(30)} v(xswitches2.xu30.sb)={dk(30)}
-.nodeset v(xswitches.xu31.s)={vdd-dk(31)} v(xswitches.xu31.sb)={dk(31)} v(xswitches2.xu31.s)={vdd-dk(31)} v(xswitches2.xu31.sb)={dk(31)}
+* each element's slave output S<k> is held from the bench, in the element's state (s low steers to
+* iop); with the clock low the master follows its data line and the slave's write path is off, so the
+* source sets the pair's state and carries only leakage: no starting point inside the switches
+.func sk(k) {vdd-dk(k)}
+vs0_1 s0_1 0 {sk(0)}
+vs1_1 s1_1 0 {sk(1)}
+vs2_1 s2_1 0 {sk(2)}
+vs3_1 s3_1 0 {sk(3)}
+vs4_1 s4_1 0 {sk(4)}
+vs5_1 s5_1 0 {sk(5)}
+vs6_1 s6_1 0 {sk(6)}
+vs7_1 s7_1 0 {sk(7)}
+vs8_1 s8_1 0 {sk(8)}
+vs9_1 s9_1 0 {sk(9)}
+vs10_1 s10_1 0 {sk(10)}
+vs11_1 s11_1 0 {sk(11)}
+vs12_1 s12_1 0 {sk(12)}
+vs13_1 s13_1 0 {sk(13)}
+vs14_1 s14_1 0 {sk(14)}
+vs15_1 s15_1 0 {sk(15)}
+vs16_1 s16_1 0 {sk(16)}
+vs17_1 s17_1 0 {sk(17)}
+vs18_1 s18_1 0 {sk(18)}
+vs19_1 s19_1 0 {sk(19)}
+vs20_1 s20_1 0 {sk(20)}
+vs21_1 s21_1 0 {sk(21)}
+vs22_1 s22_1 0 {sk(22)}
+vs23_1 s23_1 0 {sk(23)}
+vs24_1 s24_1 0 {sk(24)}
+vs25_1 s25_1 0 {sk(25)}
+vs26_1 s26_1 0 {sk(26)}
+vs27_1 s27_1 0 {sk(27)}
+vs28_1 s28_1 0 {sk(28)}
+vs29_1 s29_1 0 {sk(29)}
+vs30_1 s30_1 0 {sk(30)}
+vs31_1 s31_1 0 {sk(31)}
+vs0_2 s0_2 0 {sk(0)}
+vs1_2 s1_2 0 {sk(1)}
+vs2_2 s2_2 0 {sk(2)}
+vs3_2 s3_2 0 {sk(3)}
+vs4_2 s4_2 0 {sk(4)}
+vs5_2 s5_2 0 {sk(5)}
+vs6_2 s6_2 0 {sk(6)}
+vs7_2 s7_2 0 {sk(7)}
+vs8_2 s8_2 0 {sk(8)}
+vs9_2 s9_2 0 {sk(9)}
+vs10_2 s10_2 0 {sk(10)}
+vs11_2 s11_2 0 {sk(11)}
+vs12_2 s12_2 0 {sk(12)}
+vs13_2 s13_2 0 {sk(13)}
+vs14_2 s14_2 0 {sk(14)}
+vs15_2 s15_2 0 {sk(15)}
+vs16_2 s16_2 0 {sk(16)}
+vs17_2 s17_2 0 {sk(17)}
+vs18_2 s18_2 0 {sk(18)}
+vs19_2 s19_2 0 {sk(19)}
+vs20_2 s20_2 0 {sk(20)}
+vs21_2 s21_2 0 {sk(21)}
+vs22_2 s22_2 0 {sk(22)}
+vs23_2 s23_2 0 {sk(23)}
+vs24_2 s24_2 0 {sk(24)}
+vs25_2 s25_2 0 {sk(25)}
+vs26_2 s26_2 0 {sk(26)}
+vs27_2 s27_2 0 {sk(27)}
+vs28_2 s28_2 0 {sk(28)}
+vs29_2 s29_2 0 {sk(29)}
+vs30_2 s30_2 0 {sk(30)}
+vs31_2 s31_2 0 {sk(31)}
+* the array's current into each summing node, read at the switches' ports IOP and ION
+vip_1 xp iop_1 dc 0
+vin_1 xn ion_1 dc 0
+vip_2 xp2 iop_2 dc 0
+vin_2 xn2 ion_2 dc 0
 
-* starting points for the filter, the ota, the bias and the comparators' set-reset latches, so that
-* newton converges directly at every corner and code; the control section sets them again from
-* each code's first op
+* starting points on the filter's nets, the amplifier's first stage (outputs, tail and common-mode
+* control; without the tail newton takes twice the time), the bias and the comparators' preamplifier
+* outputs, so that newton converges directly at every corner and code; the control section sets them
+* again from each code's first op. none lies inside the switches or the comparator, whose states the
+* bench sets at their ports
 .param n_xp={vdd/2} n_xn={vdd/2} n_vgp={vdd/2} n_vgn={vdd/2}
 .param n_gp={vdd/2} n_gn={vdd/2} n_outp={vdd/2+(code-16)*15.625m} n_outn={vdd/2-(code-16)*15.625m}
 .param n_xp2={vdd/2} n_xn2={vdd/2} n_vgp2={vdd/2} n_vgn2={vdd/2}
 .param n_cmf={vdd/2} n_cmr={vdd/2} n_outp2={vdd/2+(code-16)*15.625m} n_outn2={vdd/2-(code-16)*15.625m}
 .param na_o1p={vdd-0.7} nb_o1p={vdd-0.7} na_o1n={vdd-0.7} nb_o1n={vdd-0.7} na_cmc={vdd-1} nb_cmc={vdd-1} na_tail=0.24 nb_tail=0.24
-.param na_d1p=0.52 nb_d1p=0.52 na_d1n=0.52 nb_d1n=0.52 na_su=0 nb_su=0
-.param nc_npr={vdd-0.85} nd_npr={vdd-0.85}
 .nodeset v(xp)={n_xp} v(xn)={n_xn} v(vgp)={n_vgp} v(vgn)={n_vgn}
 .nodeset v(gp)={n_gp} v(gn)={n_gn} v(outp)={n_outp} v(outn)={n_outn}
 .nodeset v(xp2)={n_xp2} v(xn2)={n_xn2} v(vgp2)={n_vgp2} v(vgn2)={n_vgn2}
 .nodeset v(cmf)={n_cmf} v(cmr)={n_cmr} v(outp2)={n_outp2} v(outn2)={n_outn2}
 .nodeset v(xamp.xcore.o1p)={na_o1p} v(xamp.xcore.o1n)={na_o1n} v(xamp.xcore.cmc)={na_cmc} v(xamp.xcore.tail)={na_tail}
-.nodeset v(xamp.xcore.d1p)={na_d1p} v(xamp.xcore.d1n)={na_d1n} v(xamp.xcore.su)={na_su}
 .nodeset v(xcore2.o1p)={nb_o1p} v(xcore2.o1n)={nb_o1n} v(xcore2.cmc)={nb_cmc} v(xcore2.tail)={nb_tail}
-.nodeset v(xcore2.d1p)={nb_d1p} v(xcore2.d1n)={nb_d1n} v(xcore2.su)={nb_su}
-.nodeset v(xbias.npr)={nc_npr} v(xbias2.npr)={nd_npr}
 .nodeset v(iref)=0.85 v(vbn)=0.85 v(vbc)=1.3 v(iref2)=0.85 v(vbn2)=0.85 v(vbc2)=1.3
-.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp2.q)=0 v(xcmp2.qb)={vdd}
-* the comparator's preamplifier loads: one side takes the whole tail at the end codes
-.param ncmp_pa={code<16 ? 0.2 : code>16 ? vdd : vdd-0.75} ncmp_pb={code>16 ? 0.2 : code<16 ? vdd : vdd-0.75}
+* the comparator's preamplifier outputs: at the end codes one side takes the whole tail, its input
+* device in triode with its drain about 0.45 V under its gate, the other side sits at VDD
+.param ncmp_pa={code<16 ? vdd/2+(16-code)*15.625m-0.45 : code>16 ? vdd : vdd-0.75}
+.param ncmp_pb={code>16 ? vdd/2+(code-16)*15.625m-0.45 : code<16 ? vdd : vdd-0.75}
 .nodeset v(cmp_pa)={ncmp_pa} v(cmp_pb)={ncmp_pb} v(cmp2_pa)={ncmp_pa} v(cmp2_pb)={ncmp_pb}
 
 .control
-* gmin and source stepping pull every latch to its metastable point: if newton fails, fall back
-* to a transient op from its last iterate instead
+* if newton fails from the starting points, gmin and source stepping and then a transient op from
+* the last iterate take over: minutes a run, so the starting points are kept good enough to avoid it
 optran 1 0 0 0.4u 20u 0
 
 * codes 1, 16 and 31: the low-side output pmos carries the least at the end codes
@@ -246,16 +283,23 @@ foreach c 16 1 31
     let vn = vsup - 1
     alterparam na_cmc = $&vn
     alterparam nb_cmc = $&vn
-    let vn = vsup - 0.85
-    alterparam nc_npr = $&vn
-    alterparam nd_npr = $&vn
     alterparam na_tail = 0.24
     alterparam nb_tail = 0.24
-    foreach n na_d1p nb_d1p na_d1n nb_d1n
-      alterparam $n = 0.52
+    let vn = vsup
+    let vl = vh + abs(vo) - 0.45
+    if $c gt 16
+      alterparam ncmp_pa = $&vn
+      alterparam ncmp_pb = $&vl
     end
-    alterparam na_su = 0
-    alterparam nb_su = 0
+    if $c lt 16
+      alterparam ncmp_pa = $&vl
+      alterparam ncmp_pb = $&vn
+    end
+    if $c eq 16
+      let vn = vsup - 0.75
+      alterparam ncmp_pa = $&vn
+      alterparam ncmp_pb = $&vn
+    end
   end
   let const.pass = const.pass + 1
   reset
@@ -267,40 +311,28 @@ foreach c 16 1 31
     let vn = v($n)
     alterparam n_$n = $&vn
   end
-  foreach n o1p o1n cmc tail d1p d1n su
+  foreach n o1p o1n cmc tail
     let vn = v(xamp.xcore.$n)
     alterparam na_$n = $&vn
     let vn = v(xcore2.$n)
     alterparam nb_$n = $&vn
   end
-  let vn = v(xbias.npr)
-  alterparam nc_npr = $&vn
-  let vn = v(xbias2.npr)
-  alterparam nd_npr = $&vn
+  foreach n pa pb
+    let vn = (v(cmp_$n) + v(cmp2_$n)) / 2
+    alterparam ncmp_$n = $&vn
+  end
   reset
   op
 
-  * the code the latches hold: s low steers to iop, s near mid-supply is metastable
-  let lo = v(vdd) / 4
-  let hi = 3 * v(vdd) / 4
+  * the code the switches steer, read at their ports: each element sinks one unit from IOP or ION
   let data_code = 0
-  let array_code = 0
-  let cm_array_code = 0
-  let unlatched = 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    let data_code = data_code + (v(d$k) gt 2 * lo)
+    let data_code = data_code + (v(d$k) gt v(vdd) / 2)
   end
-  foreach n xu0.s xu1.s xu2.s xu3.s xu4.s xu5.s xu6.s xu7.s xu8.s xu9.s xu10.s xu11.s xu12.s xu13.s xu14.s xu15.s xu16.s xu17.s xu18.s xu19.s xu20.s xu21.s xu22.s xu23.s xu24.s xu25.s xu26.s xu27.s xu28.s xu29.s xu30.s xu31.s
-    let array_code = array_code + (v(xswitches.$n) lt lo)
-    let cm_array_code = cm_array_code + (v(xswitches2.$n) lt lo)
-    let unlatched = unlatched + (v(xswitches.$n) ge lo) * (v(xswitches.$n) le hi)
-    let unlatched = unlatched + (v(xswitches2.$n) ge lo) * (v(xswitches2.$n) le hi)
-  end
-  if unlatched gt 0
-    echo "Error: $&unlatched latches of the array lost their state in the operating point at code $c"
-  end
+  let array_code = floor(32 * i(vip_1) / (i(vip_1) + i(vin_1)) + 0.5)
+  let cm_array_code = floor(32 * i(vip_2) / (i(vip_2) + i(vin_2)) + 0.5)
   if (array_code ne $c) or (data_code ne $c) or (cm_array_code ne $c)
-    echo "Error: data code $&data_code, the arrays hold $&array_code and $&cm_array_code, not $c"
+    echo "Error: data code $&data_code, the arrays steer $&array_code and $&cm_array_code, not $c"
   end
 
   * the level the code sets, about (2 code - 32) 15.625 mV; at mid-scale it is the offset

@@ -182,6 +182,35 @@ held copy's supply in 1 us, loads mid-scale with one clock pulse and holds the l
 high although their data was high; the check, which only counted 16 latches low, accepted it (the level
 is the same, so the old figures stand). Fix: the check compares each element with its own data.
 
+**The loop bench set the switches' state from starting points inside them.** Once dac_switches is
+drawn its latches exist only under the names that signoff maps while LVS matches, and under a layout
+fault not at all. Fix: each element's slave output S<k> is a port and the bench holds it with a
+source in the element's state, the clock low so that the master follows its data line and the
+slave's write path is off; the code is read back from the currents at the switches' ports IOP and
+ION (32 I_IOP / (I_IOP + I_ION), rounded), and the run is voided if it or the data differ from the
+intended code. The comparator's set-reset latch, which the loop does not see, has no starting point;
+its preamplifier's starting points sit on its ports PA and PB. The margins moved by at most 0.2 deg
+(the operating point's own tolerance).
+
+**The loop bench's operating point at the crossing ss, 1.71 V, -40 C with low resistors.** The cause
+was the comparator's preamplifier starting point, not the switches: its low side was started at
+0.2 V where that device sits in triode at about 0.55 V, and Newton failed from every start at codes 1
+and 31, the second pass too, since PA and PB were never refreshed. Fix: that side starts 0.45 V under
+its gate's nominal voltage, and PA and PB are refreshed from each code's first operating point. The
+crossing reads 70.7 deg differential and 68.3 deg common mode with IBOTA 19.90 uA, with both blocks
+extracted (`signoff sim signoff/crossings/houvex.toml loop --corner ss_low_rc`).
+
+**The trim bench read its range at R2 + R3.** RL carries part of the trim current, so the trim's gain
+to the output is R2 + R3 + R2 R3 / RL (1778 Ohm at tt against 1562). Fix: the trim DAC sits in the
+real filter (the amplifier, the 10 kOhm and 2 pF load, the array at mid-scale as two 320 uA sinks),
+and all 64 codes are read at the differential output against the same filter with the trim DAC's
+bias off; the bench prints rtrim_ohm, the transresistance. The ranges read 13.8 to 14.1 % higher:
+20.9, 23.0 and 18.5 mV at tt, ss_cold and ff_hot, 17.4 mV at the cold low-resistor crossing; the zero
+moved by at most 0.006 LSB. With the filter in the bench every operating point first needed gmin or
+source stepping (about 110 s a run); starting points on the filter's nets and the amplifier's
+first-stage outputs, refreshed from the trim-off reference, bring it to about 3 s. At reltol 1e-6 the
+zero reads 1.4e-5 LSB from the bench's default.
+
 ## Numerical floor
 
 **Device bypass, not reltol, set the unit spread's floor.** With bypass on, the bias devices were left
@@ -328,7 +357,7 @@ R2 + R3 + R2 R3 / RL, because RL's current moves with the virtual ground, and th
 R2 + R3 alone. The whole-circuit sweep in the model's block run reads -21.3 to +20.6 mV at tt, a step
 of 0.66 mV, so the trim bench and the residual budget of the design review (one step) understate both
 the range and the step by about 13 %. The range rows are on the safe side of it, and the trim bench
-keeps its scale for now.
+keeps its scale for now. The trim bench now reads at the filter's output (Loop bench, above).
 
 ## Logic bench and flow
 
@@ -358,7 +387,120 @@ upper end) the worst hold slack is 0.110 ns, on the reset synchroniser's removal
 hold buffer that repair added with a 0.1 ns margin. It is met; the flow's extraction is nominal RC at
 both corners.
 
+## Drawn switches and comparator
+
+**Poly contacts too close to p-diffusion.** Magic's full rules ask 0.235 um from a poly contact to
+p-diffusion, p-taps included (licon.9 with psdm.5a); KLayout's deck does not flag it. In the first
+drawing of dac_switches the latch's upper gate contact sat 0.205 um away, the switch gates' contacts
+0.225 um from the p-tap and the clock contacts 0.225 um from the master's pmos. Fix: the latch's pmos
+and every row above it 0.03 um higher, the switch contacts 0.04 um, the clock contacts moved out.
+
+**Gate contacts between gates 0.44 um apart.** A 0.27 um contact beside a 0.15 um gate that runs on
+across the gap left 0.11 um of poly spacing against 0.21. Fix: a 0.4 um middle node (gates 0.55 um
+apart), contacts offset 0.195 um from the gate edge and staggered.
+
+**The switching bench took 68 s a run.** ngspice caps its internal step at the transient's print
+step, so `.tran 10p` gave 10,938 time points; with 0.2 ns and the default trtol the instants read
+40 ps late and the spread 17 ps. Fix: 0.2 ns with trtol 1, about 11 s a run, within 3.6 ps of a run
+with 5 ps steps throughout (spread 7.3 against 4.9 ps without mismatch).
+
+**The skew bench read the drivers, not the switches.** It timed each element's switch gate gp at
+VDD/2, where the strong pull-up and the weak pull-down of the make-before-break drivers differ by
+about 120 ps between a rising and a falling gate: 165 ps of spread at ss_cold, most of it that
+asymmetry. Once dac_switches is drawn gp is an inner net. Fix: both the skew bench and the switches
+bench read each element's instant at its port C<k>, where both switches conduct at the crossing and
+C<k> steps up some 60 mV for about 50 ps: the instant is C<k>'s first rise through half that step.
+array_skew now reads 6 ps at ss_cold with the block extracted.
+
+**A schematic without its wire loads lost the alternation.** With the estimated wire loads dropped
+from dac_switches (the extraction brings them) but the layout not yet in the configuration, the
+cal bench at tt read 0.86 mV of offset before calibration without mismatch (0.002 mV before) and one
+mismatch run -8.8 mV, its output repeating every four periods instead of two. With the extracted
+block the same runs read 0.002, 2.28 and 0.17 mV. A schematic's wire loads go only when its layout
+key comes in.
+
+**The switches bench's summing node.** It holds IOP and ION at VDD/2, as the array bench holds the
+array's outputs; in the whole circuit at ss_cold the summing nodes sit higher and C<k> at about
+1.05 V, where the same bench with IOP and ION at 1.04 V read a spread of 7.5 ps against 7.3 ps
+without mismatch. The row keeps VDD/2.
+
+**Shorted dummies counted by LVS.** The comparator's input-pair end dummies (gate to VSS, drain tied
+to source) were extracted as devices: 23 nfets against 21. Fix: the four dummies are in the
+schematic too, which also puts their capacitance in its simulations.
+
+**Strobe coupling gave 0.73 mV of offset.** In the comparator's first drawing each net had one spine
+on one side, and the STROBE track ran beside PB's for half the width: 1.54 fF to PB against 0.07 fF
+to PA, so each strobe edge kicked PB by about 10 mV. Fix: shared nets have mirrored spines on both
+sides, each pair of mirror nets lies side by side between VSS tracks, and the swap inverter moved so
+that the latch rows are exact mirror images; the offset without mismatch fell to 0.03 mV or less
+at every corner.
+
+**Set-reset latch coupling broke the swap's cancellation.** With q and qb routed beside the latch,
+the uncancelled offset reached 0.186 mV over 30 runs, in two groups: exactly 0, or up to 0.19 mV. The
+operating point sometimes left the set-reset latch at its metastable point in one swap pass only,
+and its 0.9 V swing during the decision reached ya and yb unequally (about 1 fF more to one side).
+Fix: the set-reset latch and the driver in rows of their own, INN and INP on the outermost tracks,
+which no other stub crosses: 0.020 mV worst.
+
+**The drawn comparator decides three times slower.** ya and yb carried 33 fF with their spines at
+the sides. Fix: the latch's own nets have spines over the latch's middle: 2.5 ns at ss_cold (3.9 ns
+before, 0.8 ns on the schematic, limit 10 ns). The model's comparator deck read a trip point of
+0.28 mV at ss_cold where the bisection finds about 0, because at 3 ns the decision was unfinished;
+it reads CMP at 5 ns.
+
+## CI budget with drawn blocks
+
+**Where a calibration run's time goes.** One cal run at tt, profiled with ngspice's rusage after each
+phase on a quiet machine (the circuit before dac_switches was drawn): 22 s of netlist parsing and
+subcircuit expansion, 84 s of analysis from the ramp to done (7,697 time points, 37,423 Newton
+iterations, 58.6 s of device evaluation with bypass) and 77 s for the 1.72 us after done (4,810 time
+points, 19,939 iterations, 58.7 s of device evaluation without bypass at reltol 1e-4). The reading
+after done cost 45 s per microsecond of circuit time against 9.5 s before done, and most of it was
+the repeated reading and the end of the record, which no mismatch row reads. Fix: the 30 mismatch
+runs end after their one reading and write no record; the reading is four periods long, not twelve
+(on the same runs 2, 4, 8 and 12 periods read within 0.0001 mV of each other, and four against
+twelve moved three runs by 0.0001 to 0.0003 mV), and the corners read the repeat over the next four
+periods and the power over twelve. A mismatch run ends 0.7 us after done, a corner run 1.1 us after.
+
+**The calibration logic's share.** The same deck up to 2.5 us with the logic's d_cosim, its bridges
+and kit buffers against fixed levels on the trim and strobe lines: the same time points (1,889 and
+1,885) and 6 % more Newton iterations, but 41 % more device-evaluation time (21.0 s against 14.9 s):
+the co-simulation is evaluated with the analog devices at every iteration. It is the logic under
+test, so it stays in the calibration benches; the tone bench, which no longer searches, runs without
+it.
+
+**Netlist expansion grows with the square of the device count.** ngspice 45 expands subcircuits and
+their parameters in time that grows with the square of the number of kit device instances: 1.3 s for
+300 nfet_01v8 instances, 16.5 s for 1,200 (the same nested 40 x 30 deep: 18.7 s). A whole-circuit
+run holds about 1,350 to 1,400 (dac_switches 622, the array 136, the trim DAC 143, the kit buffers
+about 260 in the cal bench), so every whole-circuit run pays 20 to 40 s before its first time point,
+the larger part of a unit run's cost. No project setting changes it.
+
+**dac_switches extracted slows every whole-circuit run.** Its extraction brings 2,467 capacitors
+(577.8 fF of wiring) into the netlist. The same 2.5 us of the cal deck took 13 % more time points
+(2,139 against 1,889), 8 % more iterations and about 20 % more device-evaluation time; a cal run at
+tt went from about 195 s to 240 s and a mismatch run to 205 to 225 s on a machine with five runs
+at once.
+
+**The tone bench searched for nothing.** Its SNDR excludes DC and the cal and powerup rows judge the
+calibration, yet each tone run ran the 139-cycle search with the logic in co-simulation before its
+record. Fix: the trim is held at its zero code 32 by kit buffers, as in the static benches, the
+modulator holds mid-scale for 60 words (1 us of supply ramp and 2 us for the bias, VBN's time
+constant being 0.26 us) and the record is the last 1024 of 1116 words, 32 words of tone settling
+first.
+
+**make main gave no sign of life.** The tone bench ran for minutes after one line. Fix: the deck runs
+in eleven pieces with a stop and resume between them, printing a line of progress every 5 us of
+circuit time; make main says what it runs and how long it takes, then prints those lines from the
+run's log while signoff runs.
+
 ## Open
+
+**No dummy elements at the ends of the switches' groups.** dac_switches places its 32 elements in
+eight groups of four under the array's C<k> pins; the end elements of each group face a 1.44 um gap
+rather than a neighbour (the wells and implants run on across it). switch_spread (27 ps worst in 30
+runs, limit 100 ps) shows no need yet; the end elements' surroundings are not matched.
+
 
 **Residual offset over the 0.5 mV stretch.** In CI's runs (0105c0a) 9 of the 33 calibration runs end
 above 0.5 mV, the worst 1.06 mV (tt, run 30), within the 2 mV limit. The architecture expects the
@@ -369,17 +511,20 @@ calibration ends at most 0.64 mV off in its 90 runs.
 outputs swing together at 9 to 12 MHz between about 0.24 and 0.92 V for about 7 us (supply 1.42 V, ss_cold
 with nominal resistors) and 22 us (1.33 to 1.37 V, low resistors). It dies out and startup_cm holds, but it
 makes that crossing's run take 8.5 minutes. The cause is not confirmed; the start-up pull-down and the
-common-mode feedback running out of headroom at low supply are the first suspects.
+common-mode feedback running out of headroom at low supply are the first suspects. The loop bench at ss_cold, code 16, with the
+supply at 1.3, 1.4, 1.5 and 1.6 V: the common-mode loop's gain at 10 Hz is +34.2 and +32.8 dB with a
+phase of 180 degrees at 1.3 and 1.4 V, that is positive feedback around an unstable equilibrium
+(output common mode 0.62 V against 0.65 and 0.70 V aimed), -9.8 dB still of that sign at 1.5 V, and
++22.6 dB of the right sign with 63 deg of margin at 1.6 V; the differential loop keeps 80 to 86 deg
+throughout. A limit cycle around the unstable point fits the 0.24 to 0.92 V swing; its 9 to 12 MHz is
+not a small-signal crossover. The common mode parks near the start-up detector's threshold of about
+0.6 V, so the start-up pull-down acting with the common-mode feedback out of headroom is the likely
+path; which one flips the sign is not isolated, and nothing is mended: it happens only below the
+supply's range and dies out before it (signoff/pending, cm-ringing-low-supply).
 
 **A start-up mismatch run that does not finish.** With three mismatch runs at tt the start-up bench's
 second run passed signoff's 30-minute time-out, its ramp copy's supply between about 0.72 and 1.08 V. The
 startup_cm row has no mismatch runs, so CI does not meet it; the cause is open.
-
-**The loop bench's operating point at a crossing.** After the bias mirror's change, at ss, 1.71 V and
--40 C with low resistors and capacitors, Newton fails from the loop bench's starting points and the
-transient operating point that takes over leaves the array's latches at code 0 for code 1, so the
-bench voids the run (docs/crossings.md). The starting points do not yet follow the uncascoded PMOS
-leg there; the case stands in signoff/pending.
 
 **The residual's floor in the mismatch runs.** In several of the 30 mismatch runs at tt one decision
 of the search lies within the simulator's error of its threshold, so the loaded code follows the
