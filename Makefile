@@ -67,7 +67,7 @@ clean:
 MAIN_LOG = build/main/spec/tone/tt/run.log
 main: all
 	@echo "main: the tone bench at tt, 55.8 us of the whole circuit on transistors with the drawn blocks"
-	@echo "main: extracted; about 10 to 15 minutes of one core. Progress every 5 us of circuit time:"
+	@echo "main: extracted; about 17 minutes of one core (23 on a busy machine). Progress every 5 us of circuit time:"
 	@rm -rf build/main; mkdir -p build/main
 	@signoff sim signoff/houvex.toml tone --corner tt --samples 0 --out build/main > build/main.log 2>&1 & pid=$$!; \
 	  shown=0; while kill -0 $$pid 2>/dev/null; do sleep 5; \

@@ -20,23 +20,49 @@ currents, filter poles, output noise and offsets come from block simulations tha
 corner and mismatch run, and whose static levels are held to the transistors' within 0.1 LSB.
 
 ```
- din[15:0] -> modulator -y-> DWA -d[31:0]-> dac_switches ==IOP/ION==> lpf (R2, R3, C1, C2, ota) ==> OUTP/OUTN
- (Python, bit-exact)              CLK ---^      ^ C0..C31             ^ VGP/VGN                         |
-                                  dac_array ----+ (drawn)             |                                 |
-                   IREF -> bias_mirror -VBN VBC-+--> ota, trim_dac, comparator                          |
-                                             trim_dac <- TRIM[5:0] -+   comparator <-------------------+
+ din[15:0] -> modulator -y-> DWA -d[31:0]-> dac_switches* ==IOP/ION==> lpf (R2, R3, C1, C2, ota) ==> OUTP/OUTN
+ (Python, bit-exact)              CLK ---^      ^ C0..C31              ^ VGP/VGN                        |
+                                  dac_array* ---+                      |                                |
+                   IREF -> bias_mirror -VBN VBC-+--> ota, trim_dac, comparator*                         |
+                                             trim_dac <- TRIM[5:0] -+   comparator* <------------------+
                                                                     |     | SWAP STROBE       CMP
                                              cal_ctrl (SystemVerilog) <---+-------------------+
+ * drawn by a klayout.db script and extracted in every whole-circuit row:
+   dac_array 110.7 x 105.9 um (11,720 um2), dac_switches 110.9 x 38.6 um (4,282 um2),
+   comparator 41 x 142 um (5,812 um2); the others are schematics
 ```
 
-The unit current array (dac_array) is the matching core and the one drawn block: 32 cascoded NMOS
-sources, each in two halves placed point-symmetric about the array's centre, inside a ring of dummies
-and under a metal4 VSS plate, drawn by the klayout.db script layout/dac_array.py. Its registers,
-make-before-break drivers and switch pairs (dac_switches) stay schematic. The level above must tie
-VSS to the plate along the array's top edge, where the rail arithmetic assumes its feed; VBN, VBC and
-C0 to C31 leave on metal2 at the bottom edge, which faces the switches.
+Three blocks are drawn, each by a short klayout.db script under layout/, each with its own
+configuration of kind analog (DRC in KLayout and Magic, LVS with Netgen, capacitance extraction and
+one row on the block alone), and each extracted in every whole-circuit row:
+
+- **dac_array**, the unit current array and matching core: 32 cascoded NMOS sources, each in two
+  halves placed point-symmetric about the array's centre, inside a ring of dummies and under a
+  metal4 VSS plate. The level above must tie VSS to the plate along the array's top edge, where the
+  rail arithmetic assumes its feed; VBN, VBC and C0 to C31 leave on metal2 at the bottom edge, which
+  faces the switches. Row array_sigma (signoff/dac_array.toml).
+- **dac_switches**, the 32 elements' master-slave registers, make-before-break drivers and NMOS
+  switch pairs with the clock buffer, under the array at its width: each element is one drawn cell
+  placed 32 times in a 2.34 um column under its C<k> pin, so every C<k> strap is the same straight
+  metal2 line; D<k> enter along the bottom edge, CLK at the centre of the elements' span into one buffer and two balanced
+  H-trees (ckp, ckn) to the eight groups of four; IOP and ION leave on 1.5 um metal3 at the right
+  edge, toward the filter. Row switch_spread (signoff/dac_switches.toml): the 32 switching instants,
+  read at C<k> on mid-scale edges, within 100 ps at ss_cold in 30 mismatch runs.
+- **comparator**: the input pair as 8 fingers a side, common-centroid in two rows with end dummies;
+  the preamplifier's loads as 8 interleaved series segments a side; the latch's pairs, the swap's
+  transmission gates and the two capacitors drawn as mirror images. Row comparator_uncancelled
+  (signoff/comparator.toml): the part of its offset that the swap does not cancel, within
+  +-0.25 mV in 30 mismatch runs at tt.
+
+Benches read a drawn block at its ports only: each element's slave output (S0 to S31 of
+dac_switches) and the preamplifier's outputs (PA, PB of the comparator) are ports, labelled in the
+drawn top cells and left open one level up.
 
 ![the drawn unit current array](docs/dac_array.png)
+
+![the drawn switches, under the array at its width](docs/dac_switches.png)
+
+![the drawn comparator](docs/comparator.png)
 
 ## Power-up sequence
 
@@ -44,81 +70,126 @@ Supply, IREF and CLK come up together: IREF may ramp with the supply, and reset 
 may be released as the supply ramp ends. The calibration then waits 16 cycles, runs its two searches
 and raises done 139 clock cycles after the release; the modulator leaves mid-scale on done. The
 powerup bench holds this sequence at every corner (a 1 us ramp of supply and IREF, reset released at
-its end); the other whole-circuit benches release reset 1 us after the ramp ends.
+its end); the cal bench releases reset 1 us after the ramp ends. The tone bench runs no calibration:
+its SNDR excludes DC and the cal rows judge the calibration, so it holds the trim at its zero code,
+lets the bias settle for 60 words of mid-scale and records the last 1024 of 1116 words.
 
 ## Results
 
-From the CI run on a clean clone of commit 0105c0a with an empty HOME (`bash .ci/run`, which runs
-`make test`): `signoff run` on signoff/dac_array.toml and signoff/houvex.toml, which left
-build/signoff/NAME/spec/table.md. Every whole-circuit row runs with the
-unit current array extracted from its layout (capacitance only, build/signoff/houvex/netlists/dac_array.spice)
-and every other block on its schematic; signoff's table prints such a row as "met on the schematic".
-Worst is the worst value over the corners (tt; ss_cold: ss, 1.71 V, -40 C,
-resistors and capacitors high; ff_hot: ff, 1.89 V, 85 C, low) and the mismatch runs the row names.
+From the CI run on a clean clone of commit f58a3db with an empty HOME (`bash .ci/run`, which runs
+`make test`): `signoff run` on signoff/houvex.toml and, beside it, on the drawn blocks'
+signoff/dac_array.toml, signoff/dac_switches.toml and signoff/comparator.toml, which left
+build/signoff/NAME/spec/table.md. Every whole-circuit row runs with the unit current array, the
+switches and the comparator extracted from their layouts (capacitance only,
+build/signoff/houvex/netlists) and the bias mirror, the filter and its amplifier and the trim DAC
+on their schematics; signoff's table prints such a row as "met on the schematic". Worst is the
+worst value over the corners (tt; ss_cold: ss, 1.71 V, -40 C, resistors and capacitors high;
+ff_hot: ff, 1.89 V, 85 C, low) and the mismatch runs the row names. That run ended SIGNOFF PASS on
+the three drawn blocks and SIGNOFF FAIL on houvex: unit_repeat missed at one run (below), and the
+planted fault shared_data_line no longer applied (it patched the switches' schematic, which a drawn
+block's rows no longer simulate). Commit 33d9ab8 moves that fault one level up, where it fails
+inl_typical at 1.0002 LSB (`signoff sim` on a patched copy at tt), and puts unit_repeat in
+signoff/pending; no circuit or bench changed between the two commits. CI on a clean clone of
+33d9ab8 with an empty HOME then ended SIGNOFF OPEN on houvex (36 of 37 rows met, unit_repeat open
+in signoff/pending, 3 of 3 planted faults caught) and SIGNOFF PASS on the three drawn blocks, with
+the same figures, exiting 0; the commits after it change only docs, plots and make main's message.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| residual offset after calibration | at most 2 mV | 0.615 mV | tt | met |
-| residual offset, 30 mismatch runs at tt | at most 2 mV | 1.06 mV | tt sample 30 | met; floor in the mismatch runs not yet shown (docs/design-notes.md, Open) |
+| residual offset after calibration | at most 2 mV | 0.647 mV | tt | met |
+| residual offset, 30 mismatch runs at tt | at most 2 mV | 0.538 mV | tt sample 7 | met |
 | cycles from reset release to done | at most 160 | 139 | every corner | met |
-| offset before calibration, 30 runs at tt | reported | -1.79 to 2.25 mV | tt | reported |
-| residual offset (stretch), corners and 30 runs | at most 0.5 mV | 1.06 mV (9 of 33 runs over) | | missed (stretch, gates nothing) |
+| offset before calibration, 30 runs at tt | reported | -1.75 to 2.29 mV | tt | reported |
+| residual offset (stretch), corners and 30 runs | at most 0.5 mV | 0.647 mV (4 of 33 runs over) | tt | missed (stretch, gates nothing) |
 | unit current spread, extracted array alone, 30 runs at ss_cold (signoff/dac_array.toml) | at most 0.5 % | 0.279 % | ss_cold sample 3 | met |
-| unit current spread, whole circuit with the array extracted, 30 runs at ss_cold | at most 0.5 % | 0.283 % | ss_cold sample 14 | met |
-| INL at typical | at most 0.25 LSB | 0.000939 LSB | tt | met |
+| unit current spread, whole circuit, 30 runs at ss_cold | at most 0.5 % | 0.285 % | ss_cold sample 14 | met |
+| INL at typical | at most 0.25 LSB | 0.000956 LSB | tt | met |
 | INL at every corner | at most 0.5 LSB | 0.00508 LSB | ff_hot | met |
-| tone SNDR at -3 dBFS, transistors, typical | at least 59 dB | 62.4 dB | tt | met |
-| tone SNDR at -3 dBFS, transistors, every corner | at least 57 dB | 62.2 dB | ff_hot | met |
-| power at typical | at most 8 mW | 4.33 mW | tt | met |
-| amplifier phase margin, differential loop, codes 1, 16 and 31 | at least 55 deg | 67.3 deg | ff_hot | met |
-| amplifier phase margin, common-mode loop, codes 1, 16 and 31 | at least 55 deg | 67.2 deg | ff_hot | met |
+| tone SNDR at -3 dBFS, transistors, typical | at least 59 dB | 61.0 dB | tt | met |
+| tone SNDR at -3 dBFS, transistors, every corner | at least 57 dB | 61.0 dB (61.7 at ff_hot, 62.4 at ss_cold) | tt | met |
+| power at typical | at most 8 mW | 4.35 mW | tt | met |
+| amplifier phase margin, differential loop, codes 1, 16 and 31 | at least 55 deg | 67.1 deg | ff_hot | met |
+| amplifier phase margin, common-mode loop, codes 1, 16 and 31 | at least 55 deg | 67.4 deg | ff_hot | met |
 | in-band SNDR at -3 dBFS on the model, 30 mismatch runs at each corner | at least 57 dB | 61.2 dB | ff_hot sample 18 | met |
 | in-band SNDR on the model (stretch) | at least 60 dB | 61.2 dB | ff_hot sample 18 | met (stretch, gates nothing) |
 | model levels against the transistors' over the 33 codes | at most 0.1 LSB | 0.0117 LSB | ff_hot | met |
 | calibration logic: self-checking bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met |
 | calibration logic through the stock OpenROAD flow, sky130hd, 20 MHz, 5 % derate | 0 violations, slack at least 0 | 0 violations; 0.441 ns slow, 0.110 ns fast | slow and fast Liberty | met |
 
-The project's own rows, each from a case found in review or at a crossing:
+The project's own rows, each from a case found in review or at a crossing, and the drawn blocks'
+rows on each block alone:
 
 | row | limit | worst | where |
 |---|---|---|---|
+| switch_spread: the 32 switching instants of the extracted switches alone, mid-scale edges, 30 runs (signoff/dac_switches.toml) | at most 100 ps | 27.2 ps | ss_cold sample 9 |
+| comparator_uncancelled: the trip points' midpoint without and with swap, extracted comparator alone, 30 runs (signoff/comparator.toml) | within 0.25 mV | 0.0195 mV | tt sample 25 |
 | startup_cm: filter output common mode after release from the held low state and after a 1 ms supply ramp | at least 0.8 V | 0.847 V | ss_cold |
 | startup_cm_low_supply: the same at ff_hot with 1.71 V | at least 0.8 V | 0.861 V | ff_hot, 1.71 V |
-| array_skew: spread of the switching instants, data lines skewed over 20 ns | at most 200 ps | 165 ps | ss_cold |
-| trim_range, trim_range_cold_low_res: trim DAC half range | at least 14 mV | 16.2 mV, 15.3 mV at ff_hot, -40 C, 1.71 V | ff_hot |
-| trim_zero: trim at code 32 | within 0.05 LSB | 0.0208 LSB | ss_cold |
-| comparator_offset: sigma of the trip point, 30 runs at tt | at most 1 mV | 0.795 mV | tt |
-| comparator_decide, comparator_swap, comparator_noise | 10 ns, 1, 0.15 mV | 0.829 ns, 1, 0.0831 mV (a .noise estimate) | ss_cold, every corner, ff_hot |
+| array_skew: spread of the switching instants read at C<k>, data lines skewed over 20 ns | at most 200 ps | 8.1 ps | tt |
+| trim_range, trim_range_cold_low_res: trim DAC half range at the filter's output | at least 14 mV | 18.5 mV, 17.4 mV at ff_hot, -40 C, 1.71 V | ff_hot |
+| trim_zero: trim at code 32 | within 0.05 LSB | 0.0145 LSB | ss_cold |
+| comparator_offset: sigma of the trip point, 30 runs at tt | at most 1 mV | 0.663 mV | tt |
+| comparator_decide, comparator_swap, comparator_noise | 10 ns, 1, 0.15 mV | 2.46 ns, 1, 0.0718 mV (a .noise estimate) | ss_cold, every corner, ff_hot |
 | calpath_residual, calpath_cycles, calpath_sat: logic, comparator and trim DAC around a filter stand-in with 7 mV of offset | 1.25 mV, 160, 0 | 0.215 mV, 139, 0 | ff_hot |
 | bias_ibota: the amplifier's bias current | 19.8 to 20.2 uA | 19.90 to 20.11 uA | every corner |
-| powerup_residual, powerup_cycles: IREF ramping with the supply, reset released as the ramp ends | 2 mV, 160 | 0.615 mV, 139 | tt |
-| powerup_vbn_short: VBN's final value less its value at the first strobe | reported | -10.2 to -9.2 mV (VBN a little above its final value) | every corner |
-| unit_floor: unit spread of a run without mismatch at ss_cold | at most 0.05 % | 7.58e-05 % | ss_cold |
-| unit_repeat: two readings of element 0 in each of the 30 unit runs | at most 0.03 % | 0.00439 % | ss_cold |
-| cal_repeat: two successive readings of the residual | at most 0.1 mV | 6.33e-05 mV | tt |
+| powerup_residual, powerup_cycles: IREF ramping with the supply, reset released as the ramp ends | 2 mV, 160 | 0.032 mV, 139 | ss_cold |
+| powerup_vbn_short: VBN's final value less its value at the first strobe | reported | -10.6 to -9.6 mV (VBN a little above its final value) | every corner |
+| unit_floor: unit spread of a run without mismatch at ss_cold | at most 0.05 % | 0.000176 % | ss_cold |
+| unit_repeat: two readings of element 0 in each of the 30 unit runs | at most 0.03 % | 0.0322 % | ss_cold sample 17: missed, in signoff/pending |
+| cal_repeat: two successive readings of the residual, four periods each | at most 0.1 mV | 0.00014 mV | ss_cold |
 
-The drawn array is 110.7 by 105.9 um (11,720 um2) and passes KLayout's and Magic's DRC and the LVS
-match; the crossings of the supply, temperature and process ranges are in docs/crossings.md, and the
-simulator's floor under each judged figure is recorded in docs/design-notes.md (section Numerical
-floor).
+unit_repeat misses in one run of 30: the last reading of element 0, at the end of the record, is
+still moving in that run, and the same run at reltol 1e-5 reads 0.0149 %; every other run reads
+0.0029 % or less, and the spread itself moves by 0.00002 % between the two settings
+(docs/design-notes.md, Open). The loop bench also reads real margins at the crossing ss, 1.71 V,
+-40 C with low resistors and capacitors, which it voided before: 70.7 and 68.3 deg (`signoff sim
+signoff/crossings/houvex.toml loop --corner ss_low_rc`, both blocks extracted).
 
-The spectrum below is the tone bench's record at tt from the CI run of 0105c0a, the whole circuit
-with the array extracted: 62.4 dB, H2 -70.1 dBc, H3 -69.2 dBc (docs/tone_spectrum_tt.png, drawn by
-`make datasheet-plots` from that run; the datasheet's other plots come from the same run).
+The three drawn blocks pass KLayout's and Magic's DRC and the LVS match: dac_array 11,720 um2 (1,070 fF of
+extracted wiring), dac_switches 4,282 um2 (578 fF), comparator 5,812 um2 (483 fF); the planted
+layout faults vbn_strap_short (the array) and ckp_leaf_via (the switches' clock tree) fail LVS. The
+crossings of the supply, temperature and process ranges are in docs/crossings.md (from an earlier
+circuit, with the array alone drawn), and the simulator's floor under each judged figure is recorded
+in docs/design-notes.md (section Numerical floor).
+
+The spectrum below is the tone bench's record at tt from the CI run of f58a3db: 61.0 dB, H2
+-70.0 dBc, H3 -68.6 dBc (docs/tone_spectrum_tt.png, drawn by `make datasheet-plots` from that run;
+the datasheet's other plots come from the same run). The same bench at tt read 62.8 dB with the
+switches' schematic stripped of its wire loads and 61.4 dB with the switches extracted alone
+(`signoff sim` runs recorded in docs/design-notes.md); the old bench, with the search, read 62.4 dB
+on the schematic switches with estimated wire loads.
 
 ![tone spectrum at typical](docs/tone_spectrum_tt.png)
 
-CI on a clean clone of 0105c0a with an empty HOME took 37.4 minutes on 8 cores and 242 CPU-minutes
-(user and system time of `.ci/run`), over the 30 minutes and 200 CPU-minutes aimed at, and both
-configurations end SIGNOFF PASS. The 33 calibration runs took 135 CPU-minutes, the tone's three 45,
-the unit bench's 31 runs 21, the model's 90 runs 8, the agree bench's three 2.4 and the flow 3
-(per-run times from the runs' files). The same calibration decks with the same results (run 22 at
-tt reads 0.152025 mV in both) took 93 CPU-minutes in the CI run of e408f3f, which took 26.5 minutes
-and 168 CPU-minutes in all, so the machine ran about 45 % slower in this run. At this run's speed a 2-core machine would need
-about 121 minutes, at CI's limit of 120. The budget is not met and stands in signoff/pending. The calibration's floor in the mismatch runs is open
-(docs/design-notes.md, Open): the search at the default chgtol, which matched the reference in four
-of five marginal runs, took 33.6 minutes and 213 CPU-minutes in CI on a clean clone of fcb9c0f and
-was taken back.
+CI on a clean clone of f58a3db with an empty HOME took 37.2 minutes on 8 cores and 259.6
+CPU-minutes (user and system time of `.ci/run`), over the 30 minutes and 200 CPU-minutes aimed at;
+a 2-core machine would need about 130 minutes, over CI's limit of 120. The second run, of 33d9ab8,
+took 43.0 minutes and 262.9 CPU-minutes with a `make main` run and a single-core tone reference
+sharing the machine. The ledger, from the run
+folders' own times (run.log less run.sp, the sum of each bench's runs under CI's load, which
+overstates CPU time where more runs than cores shared the machine), in minutes:
+
+| configuration | bench | runs | minutes |
+|---|---|---|---|
+| houvex | cal | 33 | 151.0 |
+| houvex | tone | 3 | 40.5 |
+| houvex | unit | 31 | 28.6 |
+| houvex | powerup | 3 | 10.1 |
+| houvex | startup | 4 | 6.0 |
+| houvex | loop | 3 | 4.5 |
+| houvex | skew, comparator_offset, calpath, inl, comparator, trim | 3 to 30 each | 14.3 in all |
+| houvex | model (90 runs), agree, logic, flow | command benches | not in the run folders' times |
+| dac_switches | switches, DRC, LVS, extraction | 30 | 8.8, and 0.4 for the checks |
+| comparator | comparator_offset, DRC, LVS, extraction | 30 | 5.3, and 0.1 |
+| dac_array | array, DRC, LVS, extraction, fault | 30 | 0.6, and 0.5 |
+
+Against the CI run of 40f0ba4 (34.3 minutes, 227.7 CPU-minutes, the switches and the comparator on
+their schematics) the cuts took about a fifth out of each mismatch calibration run (one four-period
+reading in place of two of twelve, no record) and the search out of the tone, but drawing the two
+blocks added 20 to 30 % to every whole-circuit run (2,467 more capacitors, 13 % more time points),
+and each whole-circuit run spends 20 to 40 s expanding its 1,350 to 1,400 kit device instances
+before its first time point. The budget is not met and stands in signoff/pending (ci-time), with
+the analysis in docs/design-notes.md (CI budget with drawn blocks).
 
 ## Use
 
@@ -131,13 +202,17 @@ and the results with their sources. Two commands, from the project's root:
 Both first check that the tools below are on PATH and stop with a message naming the one that is
 missing, then make a virtual environment in build/venv with the project's Python packages (numpy,
 pytest, matplotlib), so nothing needs to be installed by hand beyond the tools. `make test` is the
-test command that CI runs. Its last line is signoff's verdict, and only SIGNOFF PASS is signed off.
+test command that CI runs. It runs signoff/houvex.toml on every core and, beside it, the drawn
+blocks' configurations one after another on two; it then prints each report, the whole circuit's
+last, and a list of the four verdicts, the whole circuit's on the last line. Only SIGNOFF PASS is
+signed off. `make main` says how long its run takes before it starts and prints the tone deck's
+progress every 5 us of circuit time.
 SIGNOFF OPEN means that every check that failed stands in signoff/pending, the list of rows not met
 and parts not built yet. That list also holds open items that no row checks (CI's time, a crossing
 case), which signoff does not judge; `make test` prints it before the signoff runs.
 
-Other targets: `make layout` builds build/gds/dac_array.gds, `make layout-png` draws docs/dac_array.png
-from it, `make crossings` runs each block's shortest bench at the crossings of the specification's
+Other targets: `make layout` builds the drawn blocks' GDS in build/gds (never committed), `make
+layout-png` draws docs/dac_array.png, docs/dac_switches.png and docs/comparator.png from them, `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges and writes docs/crossings.md, `make trim-edges` runs the calibration path with the offsets
 at plus and minus three sigma at ff_hot, `make logic-bench` runs the calibration logic's
 self-checking bench and reset test, `make flow` runs the logic through the OpenROAD flow into
@@ -156,12 +231,12 @@ message when it is missing).
 | folder | content |
 |---|---|
 | spice/ | one block a file: dac_array, dac_switches, bias_mirror, ota, lpf, trim_dac, comparator, houvex |
-| layout/ | dac_array.py, the array's klayout.db script, and plot_array.py for its picture |
+| layout/ | the drawn blocks' klayout.db scripts (dac_array.py, dac_switches.py, comparator.py, with comparator_devices.tcl, which has the kit's Magic generators draw its resistors and capacitors) and plot_layout.py for their pictures |
 | rtl/ | cal_ctrl.sv, the calibration logic |
 | flow/ | the logic's OpenROAD flow: run.sh, its configuration, constraints and timing script |
 | benches/ | ngspice decks, their post-processing scripts and the crossings script |
 | python/houvex/ | modulator, DWA, bench patterns, SNDR and static-level measurements, the behavioural model |
 | tests/ | pytest tests; logic/ holds the logic's testbench and reset test; faults/ holds the planted faults, applied to a copy by signoff |
-| signoff/ | houvex.toml and dac_array.toml, the locked limits, the pending list, crossings/ for `make crossings` |
+| signoff/ | houvex.toml and the drawn blocks' dac_array.toml, dac_switches.toml and comparator.toml, the locked limits, the pending list, crossings/ for `make crossings` |
 | mk/ | make fragments: set-up, logic, layout, crossings, flow |
 | docs/ | design notes, the review table, the crossings and the PNG plots |

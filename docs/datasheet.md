@@ -46,43 +46,46 @@ done still rises. The trim holds until the next reset.
 
 ## Results
 
-All figures are from the CI run on a clean clone of commit 0105c0a (`bash .ci/run`, which runs `make
-test` and with it `signoff run` on both configurations), at tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
--40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low), and in the fixed-seed
-mismatch runs that each row names. The source column says where a figure comes from: the Python
-model, or ngspice on transistors with the unit current array extracted from its layout and every
-other block on its schematic.
+All figures are from the CI run on a clean clone of commit f58a3db (`bash .ci/run`, which runs `make
+test` and with it `signoff run` on the whole circuit's configuration and on the three drawn blocks'),
+at tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff,
+1.89 V, 85 C, low), and in the fixed-seed mismatch runs that each row names. The source column says
+where a figure comes from: the Python model, or ngspice on transistors with the unit current array,
+the switches and the comparator extracted from their layouts and the other blocks on their
+schematics.
 
 | parameter | condition | limit | value | source |
 |---|---|---|---|---|
 | in-band SNDR | -3 dBFS, 0.80 MHz, 2.5 MHz band, 2^14 samples, 30 mismatch runs at each corner | at least 57 dB | 61.2 dB worst (ff_hot, run 18) | model |
-| in-band SNDR | -3 dBFS, 0.80 MHz, 1024 samples after calibration, no mismatch | at least 59 dB at tt, 57 dB at every corner | 62.4 dB at tt, 62.2 dB worst (ff_hot) | transistors, array extracted |
-| harmonics | as above, tt | | H2 -70.1 dBc, H3 -69.2 dBc | transistors, array extracted |
+| in-band SNDR | -3 dBFS, 0.80 MHz, 1024 samples, trim at its zero code, no mismatch | at least 59 dB at tt, 57 dB at every corner | 61.0 dB at tt, 61.7 dB at ff_hot, 62.4 dB at ss_cold | transistors, three blocks extracted |
+| harmonics | as above, tt | | H2 -70.0 dBc, H3 -68.6 dBc | transistors, three blocks extracted |
 | mismatch share of the in-band error | 30 mismatch runs at each corner | | -76.0 dBc worst | model |
 | noise share of the in-band error | .noise of the filter and its sources, an estimate | | -74.0 dBc worst (23.3 to 24.4 uV rms in band) | model |
 | DC shift during a tone | against mid-scale | | 0.025 mV at most | model |
 | model against transistors | static levels of the 33 codes, every corner | at most 0.1 LSB | 0.0117 LSB worst (ff_hot) | model and transistors |
-| INL | 33 static codes | at most 0.25 LSB at tt, 0.5 LSB at every corner | 0.00094 LSB at tt, 0.0051 LSB worst | transistors, array extracted |
-| LSB | one level, differential | | 31.2 mV at tt (27.5 to 34.5 mV over the corners) | transistors, array extracted |
-| unit current spread | 30 mismatch runs at ss_cold | at most 0.5 % | 0.283 % (whole circuit), 0.279 % (array alone) | transistors, array extracted |
-| residual output offset after calibration | every corner, and 30 mismatch runs at tt | at most 2 mV | 0.615 mV at the corners, 1.06 mV in the mismatch runs | transistors, array extracted |
-| residual output offset, power-up sequence | IREF ramping with the supply, reset released as the ramp ends | at most 2 mV | 0.615 mV | transistors, array extracted |
-| offset before calibration | 30 mismatch runs at tt | | -1.79 to 2.25 mV | transistors, array extracted |
+| INL | 33 static codes | at most 0.25 LSB at tt, 0.5 LSB at every corner | 0.00096 LSB at tt, 0.0051 LSB worst | transistors, three blocks extracted |
+| LSB | one level, differential | | 31.2 mV at tt (27.5 to 34.5 mV over the corners) | transistors, three blocks extracted |
+| unit current spread | 30 mismatch runs at ss_cold | at most 0.5 % | 0.285 % (whole circuit), 0.279 % (array alone) | transistors, three blocks extracted |
+| switching instants | the 32 elements, mid-scale edges, 30 mismatch runs at ss_cold | | 27.2 ps spread | transistors, switches extracted alone |
+| residual output offset after calibration | every corner, and 30 mismatch runs at tt | at most 2 mV | 0.647 mV at the corners, 0.538 mV in the mismatch runs | transistors, three blocks extracted |
+| residual output offset, power-up sequence | IREF ramping with the supply, reset released as the ramp ends | at most 2 mV | 0.032 mV | transistors, three blocks extracted |
+| offset before calibration | 30 mismatch runs at tt | | -1.75 to 2.29 mV | transistors, three blocks extracted |
+| comparator offset | sigma of 30 mismatch runs at tt; the part the swap does not cancel | | 0.663 mV; 0.020 mV at most | transistors, comparator extracted |
 | calibration time | reset release to done | at most 160 cycles | 139 cycles | transistors and cal_ctrl |
-| trim range | half range, output-referred, every corner | at least 14 mV | 16.2 mV worst (the trim bench scales by R2 + R3 and so reads about 13 % low) | transistors, trim DAC alone |
-| power | tt, mid-scale | at most 8 mW | 4.33 mW | transistors, array extracted |
-| amplifier phase margin | differential and common-mode loops, codes 1, 16 and 31 | at least 55 deg | 67.3 deg, 67.2 deg | transistors, array extracted |
+| trim range | half range at the filter's output, every corner | at least 14 mV | 18.5 mV worst (ff_hot), 17.4 mV at ff_hot, -40 C, 1.71 V | transistors, trim DAC in the filter |
+| power | tt, mid-scale | at most 8 mW | 4.35 mW | transistors, three blocks extracted |
+| amplifier phase margin | differential and common-mode loops, codes 1, 16 and 31 | at least 55 deg | 67.1 deg, 67.4 deg | transistors, three blocks extracted |
 | calibration logic | self-checking bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus |
 | calibration logic, routed | sky130hd, 20 MHz, 5 % derate | 0 violations, slack at least 0 | 0 violations, slack 0.441 ns slow, 0.110 ns fast | OpenROAD |
 
-The residual stays above the 0.5 mV stretch in some runs (worst 1.06 mV, 9 of 33 runs over 0.5 mV), as a 6-bit trim with a
-rounded mean of two searches allows. In some mismatch runs one decision of the search lies within the
-simulator's error of its threshold, where the comparator's own noise decides it in silicon; the
-residuals that such runs reach at different simulator settings all lie inside the limit.
+The residual stays above the 0.5 mV stretch in some runs (worst 0.647 mV, 4 of 33 runs over 0.5 mV),
+as a 6-bit trim with a rounded mean of two searches allows. In some mismatch runs one decision of the
+search lies within the simulator's error of its threshold, where the comparator's own noise decides
+it in silicon.
 
 A figure from the model uses the Python model with the block runs of its own corner and mismatch
-run; a figure from the schematic runs the whole circuit in ngspice with every block on its
-schematic and the unit current array extracted from its layout (capacitance only). The model's
+run; a figure from the transistors runs the whole circuit in ngspice with the three drawn blocks
+extracted from their layouts (capacitance only) and the others on their schematics. The model's
 output noise is an estimate from .noise of the filter and its sources: ngspice has no periodic
 noise analysis and its devices are silent in transient, so no transient figure above contains
 device noise.
@@ -110,15 +113,29 @@ The model's in-band SNDR in each mismatch run at each corner (CI run).
 
 The unit current array as drawn by layout/dac_array.py.
 
+![the drawn switches](dac_switches.png)
+
+The switches as drawn by layout/dac_switches.py, under the array at its width.
+
+![the drawn comparator](comparator.png)
+
+The comparator as drawn by layout/comparator.py.
+
 The plots are made by benches/plot_datasheet.py and benches/plot_tone.py from the run named above
 (`make datasheet-plots SPEC=build/signoff/houvex/spec`).
 
 ## Integration
 
-The unit current array is drawn (layout/dac_array.py, 110.7 by 105.9 um); every other block is
-schematic and must be drawn by the integrator with the same devices. VBN, VBC and C0 to C31 leave
-the array on metal2 at its bottom edge, towards the switches. The array's VSS plate must be tied
-along its top edge, where its rail arithmetic assumes the feed. The filter's capacitors are
+Three blocks are drawn: the unit current array (layout/dac_array.py, 110.7 by 105.9 um), the
+switches under it at its width (layout/dac_switches.py, 110.9 by 38.6 um) and the comparator
+(layout/comparator.py, 41 by 142 um). The filter, the amplifier, the trim DAC and the bias mirror
+are schematics and must be drawn by the integrator with the same devices. VBN, VBC and C0 to C31
+leave the array on metal2 at its bottom edge; the switches take C0 to C31 on metal2 at their top
+edge at the same x, D0 to D31 along their bottom edge and CLK at x = 42.75 um, the centre of the
+elements' span, and give IOP and ION on metal3 at their right edge, toward the filter's summing
+nodes. The array's VSS plate must be
+tied along its top edge, where its rail arithmetic assumes the feed. The switches' S0 to S31 and the
+comparator's PA and PB are labelled for the benches and left open. The filter's capacitors are
 MIM (sky130_fd_pr__cap_mim_m3_1) and its resistors high-resistance poly. Every bench loads the
 output with the upconverter's input as 2 pF on each side and 10 kohm across, besides the comparator
 and 50 fF of wire on each output.

@@ -260,6 +260,18 @@ the same deck by hand, on the circuit with the lvt bias leg and the extracted ar
 | cal, tt | run 3 | 0.105 mV | 0.107 mV at reltol 1e-6, no bypass (36 min) | 0.002 mV |
 | tone, tt | no mismatch | 62.39 dB (bypass, chgtol 1e-13, 598 s of analysis) | 62.86 dB at reltol 1e-5, no bypass | 0.47 dB |
 
+**Recorded comparisons with the switches and the comparator drawn** (both extracted, `signoff sim`
+or the same deck with only its options changed, no mismatch unless named).
+
+| bench | run | bench's setting | tight | difference |
+|---|---|---|---|---|
+| skew, ff_hot | no mismatch | 0.1 ps (bypass, default trtol) | 2.2 ps with trtol 1 | 2.1 ps, against a limit of 200 ps |
+| skew, tt | no mismatch | 8.1 ps | 3.9 ps with trtol 1 | 4.2 ps |
+| switches, ss_cold | no mismatch | 7.3 ps (0.2 ns step, trtol 1) | 4.9 ps with 5 ps steps throughout | 2.4 ps, against 100 ps |
+| trim, tt | no mismatch | zero at the default reltol | reltol 1e-6 | 1.4e-5 LSB |
+| unit, ss_cold | run 17 | spread 0.229462 %, repeat 0.032217 % | 0.229444 %, 0.0149 % at reltol 1e-5 | 0.00002 % on the spread; the repeat misses (Open) |
+| cal, tt | no mismatch and runs 1 and 2 | residual over 12 periods: 0.02095, 0.12371, 0.27480 mV | over 4 periods: 0.02094, 0.12337, 0.27468 mV | 0.0003 mV at most (a reading, not a tolerance) |
+
 **Tone bench over its run budget, and its old setting outside the floor.** Three tone runs took 16 to
 21 minutes each under CI's load (about 346,000 Newton iterations at tt), and on the present circuit
 that setting read 62.28 dB at tt against 62.86 dB at reltol 1e-5 without bypass: 0.58 dB, outside the
@@ -482,6 +494,14 @@ the larger part of a unit run's cost. No project setting changes it.
 tt went from about 195 s to 240 s and a mismatch run to 205 to 225 s on a machine with five runs
 at once.
 
+**The tone loses 1.4 dB to the drawn switches.** The tone bench without its search read 62.81 dB at
+tt (H2 -70.7, H3 -69.7 dBc) with dac_switches on its schematic stripped of its estimated wire loads,
+61.44 dB (H2 -69.6, H3 -69.0 dBc) with dac_switches extracted, and 61.01 dB (H2 -70.0, H3 -68.6 dBc)
+with the comparator extracted too (`signoff sim signoff/houvex.toml tone --corner tt` on each); CI's
+run of f58a3db reads 61.0, 62.4 and 61.7 dB at tt, ss_cold and ff_hot. The switches' extracted
+wiring costs about 1.4 dB at tt and the comparator's a further 0.4 dB; the rows (59 and 57 dB) hold
+by 2.0 dB and more. Which nets carry the loss is not yet traced.
+
 **The tone bench searched for nothing.** Its SNDR excludes DC and the cal and powerup rows judge the
 calibration, yet each tone run ran the 139-cycle search with the logic in co-simulation before its
 record. Fix: the trim is held at its zero code 32 by kit buffers, as in the static benches, the
@@ -495,6 +515,18 @@ circuit time; make main says what it runs and how long it takes, then prints tho
 run's log while signoff runs.
 
 ## Open
+
+**unit_repeat misses in one mismatch run.** With the switches and the comparator extracted, CI's
+run 17 of the unit bench at ss_cold reads the two readings of element 0 0.0322 % apart (limit
+0.03 %); the other 29 runs read 0.0029 % or less. Run again by hand with signoff's start-up file it
+reads the same, and at reltol 1e-5 0.0149 %. In that run the last reading, at the end of the
+record, is still moving: -517.752 mV at 21.5 us, -517.729 mV at 21.9 us and -517.733 mV at the
+reading (-517.702 and -517.727 mV at reltol 1e-5), while the first reading is -517.722 mV at both
+settings and every other element's level agrees within 1.6 uV between them. So part is settling
+after the last code change, part the simulator; the spread moves by 0.00002 % between the settings.
+Not mended: the next step is the last step's settling (what moves after 21.5 us in that draw), then
+the reading's tolerance. It stands in signoff/pending.
+
 
 **No dummy elements at the ends of the switches' groups.** dac_switches places its 32 elements in
 eight groups of four under the array's C<k> pins; the end elements of each group face a 1.44 um gap

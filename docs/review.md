@@ -8,7 +8,7 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 
 | id | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| R1 | The tone record started at the tone's onset | The tone pattern holds mid-scale until word 181, after done, and the record is the last 1024 of 1237 words, so 32 words settle first | tone bench (tone_sndr_typical, tone_sndr); tests/test_sndr.py: a slow leading ringing spoils the first 1024 samples and leaves the last 1024 unchanged | covered |
+| R1 | The tone record started at the tone's onset | The tone pattern holds mid-scale for 60 words (the bench no longer calibrates: the trim is held at zero), and the record is the last 1024 of 1116 words, so 32 words of tone settle first | tone bench (tone_sndr_typical, tone_sndr); tests/test_sndr.py: a slow leading ringing spoils the first 1024 samples and leaves the last 1024 unchanged | covered |
 | R2 | DC was inside the band | The SNDR measurement drops bins 0 to 4 (the window's DC lobe) | tests/test_sndr.py: adding DC leaves the figure unchanged | covered |
 | R3 | Array headroom and filter noise excluded each other in a voltage-mode filter | Current-input multiple-feedback filter: the array's current enters the summing nodes, held at the virtual ground at DC; RL carries the common-mode 320 uA | inl rows at every corner (codes 0 and 32 included); loop bench, with the transistor array, bias and trim DAC as the filter's load; its .noise prints noise_uv (differential output noise in 2.5 MHz of the filter with the array, bias and trim DAC) | covered |
 | R4 | A low crossing turned both NMOS switches off | Each element has its own register with a cross-coupled slave, so both phases leave together, and drivers with a strong pull-up and a weak pull-down: the rising gate leads the falling one by about 0.12 ns at tt | tone bench prints h2_dbc and h3_dbc | covered |
@@ -40,6 +40,29 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 | L6 | Rail drop in the drawn array is invisible to a capacitance-only extraction | A metal4 VSS plate over the whole array, fed along its top edge, with the arithmetic beside the layout script (8 uV between the top and bottom rows at 640 uA; each half's own path is the same in all 64 halves) | layout/dac_array.py's rail arithmetic; array_sigma on the extracted array (signoff/dac_array.toml) and unit_sigma with the array extracted | covered |
 | L7 | Extraction renames a drawn cell's inner nets | dac_array is the sources and cascodes alone; latches, drivers and switches stay in the schematic cell dac_switches, whose inner nets keep their names | skew and loop rows run with the array extracted (array_skew, ota_pm, cmfb_pm) | fixed |
 | L8 | CI grows past its budget | Bypass and chgtol 1e-13 through the calibration search, the static benches' edges at a looser charge tolerance with 10 settling periods and one lead pulse, the tone at chgtol 1e-13, the comparator's 30 runs from the bisection alone | CI's time and CPU time recorded in the README | met on a clean clone of e408f3f: 26.5 minutes on 8 cores, 168 CPU-minutes (the calibration's 33 runs 94); the search at the default chgtol (fcb9c0f) took 33.6 minutes and 213 CPU-minutes and was taken back (L1); with the model, agree and flow benches CI on 0105c0a took 37.4 minutes and 242 CPU-minutes, the same calibration decks 45 % more CPU than on e408f3f: not met there (signoff/pending) |
-| L9 | The bias mirror starved the amplifier at ss_cold | An lvt reference leg at l = 8 um, cascoded like the replica, and a start-up follower for the dead state that the cascoded leg brought | row bias_ibota (within 1 % of 20 uA) at every corner, printed by the loop bench; startup_cm at every corner | fixed |
+| L9 | The bias mirror starved the amplifier at ss_cold | An uncascoded lvt PMOS reference leg at l = 8 um (XMP0, fed by two 7 um halves mirrored from VBN) with lvt outputs 1.5 % narrower than the diode's share; no start-up follower: the leg's sink is uncascoded so that no loop through VBC can hold the mirror off (a cascoded leg with a follower was tried and taken back, docs/design-notes.md, A dead state in the bias mirror) | row bias_ibota (within 1 % of 20 uA) at every corner, printed by the loop bench; startup_cm at every corner | fixed |
 | L10 | The start-up bench loaded the filter with NMOS sinks in place of the array | Both starts (release from the held low state, a 1 ms supply ramp) run the whole top cell: bias mirror, array, switches, trim DAC and comparator | row startup_cm at every corner | fixed |
 | L11 | The main job did not install what it runs | The Makefile checks the tools first and makes a virtual environment in build/venv with the project's packages (numpy, pytest, matplotlib) before any target that needs it | `make main` on a fresh clone of f24d6e4 with an empty HOME: it made build/venv, ran the tone (62.3 dB at tt) and wrote the spectrum, in 22 minutes; `make test` is CI's own command, run by .ci/run on a clean clone with an empty HOME | fixed |
+
+## Review of the second landing
+
+| id | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| M1 | The review table described a bias mirror that the netlist no longer has | L9 above now says what spice/bias_mirror.spice holds: an uncascoded lvt PMOS leg at l = 8 um and no start-up follower | this table read against spice/bias_mirror.spice | fixed |
+| M2 | The loop bench depended on Newton from starting points inside the switches and the comparator | The loop bench holds each element's slave output S<k> (a port of dac_switches) with a source in the element's state, the clock low; it reads the code back from the currents at the switches' ports IOP and ION and voids a run whose code or data differ; no starting point lies inside the switches or the comparator (its preamplifier's starting points sit on its ports PA and PB, refreshed from each code's first operating point, which was what failed at the crossing) | rows ota_pm, cmfb_pm and bias_ibota at every corner with both blocks extracted; the crossing ss, 1.71 V, -40 C with low resistors and capacitors run by `signoff sim signoff/crossings/houvex.toml loop --corner ss_low_rc`: 70.7 deg, 68.3 deg, 19.90 uA (the pending row removed) | fixed |
+| M3 | The trim bench's range read 13 % low | The trim bench runs the trim DAC in the real filter (amplifier, load, the array at mid-scale as two 320 uA sinks) and reads all 64 codes at the differential output against the trim DAC's bias off; it prints the transresistance rtrim_ohm (1778 Ohm at tt against 1562 for R2 + R3) | rows trim_range, trim_range_cold_low_res and trim_zero on the output-referred figure; the planted fault trim_msb_short still fails trim_zero (-10.7 LSB) | fixed |
+| M4 | Start-up at low supply was not understood | Explained, not mended: the loop bench at ss_cold with the supply at 1.3 to 1.6 V finds the common-mode loop of positive sign at 1.3 and 1.4 V (+34 and +33 dB at 10 Hz, an unstable equilibrium near the start-up detector's threshold), weak at 1.5 V, normal with 63 deg at 1.6 V; the path that flips the sign is not isolated | `signoff sim signoff/houvex.toml loop --corner ss_cold --at vdd=1.3,1.4,1.5,1.6`, recorded in docs/design-notes.md (Open); the start-up target of 10 mismatch runs is not built | open (signoff/pending, cm-ringing-low-supply) |
+| M5 | The main job gave no sign of life | `make main` says what it runs and how long it takes before it starts, and prints the tone deck's progress line every 5 us of circuit time while the run goes on | `make main` on a fresh clone of 33d9ab8 with an empty HOME, beside a CI run: it made build/venv, said what it runs and how long, printed a progress line every 5 us of circuit time, and wrote the spectrum (61.0 dB) after 22.9 minutes (16.7 CPU-minutes) | fixed |
+| M6 | The model misses the circuit's dynamic error | not built here: the model's transition term comes with the front end in RTL | none yet | open |
+| M7 | CI was over its budget, and each drawn block adds to it | Where a run's time goes was measured first (rusage per phase: a cal run spent 22 s expanding its netlist, 84 s to done with bypass and 77 s in the 1.72 us after done without it; the logic's co-simulation adds 41 % to device evaluation). Cut what no row reads: the 30 mismatch cal runs end after one four-period reading (the repeat and the power are read at the corners) and write no record; the tone bench runs without the search, the trim held at zero and 60 words of hold; `make test` runs the drawn blocks' configurations beside the whole circuit's. No row, sample count or judged tolerance was cut | CI on a clean clone of f58a3db with an empty HOME: 37.2 minutes on 8 cores, 259.6 CPU-minutes, the per-bench ledger in the README; the extracted switches and comparator add 20 to 30 % to every whole-circuit run, and netlist expansion grows with the square of the device count | not met (signoff/pending, ci-time) |
+| M8 | The transistors' residual is wider than the search's arithmetic and than the model's calibration | not built here: the strobe-by-strobe comparison and the digital half step come later | none yet | open |
+
+## Review of the plan beyond the specification
+
+| id | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| P1 | Drawing a block removes the inner nets that benches probe, set or cut | Before drawing, each net a deck probed inside dac_switches or the comparator became a port or is read at one: S0 to S31 (each element's slave output) and PA, PB (the preamplifier's outputs), left open one level up and labelled in the drawn top cells; the loop bench sets the switches' states at S<k> and reads the code at IOP and ION, the start-up bench reads S<k> one level up, the skew and switches benches read each element's instant at its port C<k>, the comparator bench reads the preamplifier's gain and noise at PA and PB, and the model's comparator and block decks set starting points only on PA and PB. No bench names an inner net of dac_switches or the comparator (searched in benches/). The filter is not drawn here, so its cut at lpf_rc and at CMS stays as it is | every row that read an inner net runs with both blocks extracted (array_skew, ota_pm, cmfb_pm, bias_ibota, startup_cm, comparator_offset, comparator_decide, comparator_swap, comparator_noise, calpath_*, the model rows); the layout fault ckp_leaf_via is caught by LVS, its own check | covered for dac_switches and the comparator |
+| P2 | CI was already over its budget and the plan adds to it | The ledger is kept in the README from the CI run's own folders; the cuts of M7 landed before the blocks were drawn, the instants are read on mid-scale edges (16 each way at once), the comparator's uncancelled offset comes from the trip-point runs, and one cal run and one tone run were timed with dac_switches extracted before the comparator went in (cal 240 s at tt and 205 to 224 s for two mismatch runs against about 195 s before; tone 16.8 CPU-minutes against 12.6) | CI's time and CPU time with the per-bench ledger in the README (CI of f58a3db); switch_spread's 30 runs sum to 8.8 minutes of run time in that CI (5.0 on a quiet machine), comparator_uncancelled's to 5.3, over the 5 CPU-minutes aimed at for a block-alone bench under CI's load | recorded; the budget is not met (M7) |
+| P3 | A rising-edge d register races the elements' master latch | not built here: the front end in RTL | none yet | open |
+| P4 | Power-down cannot reach 1 uA by cutting bias currents alone | not built here: power-down comes after the filter is drawn | none yet | open |
+| P5 | A recalibration re-enters a state machine that only reset initialises | not built here: recalibration comes with the front end in RTL | none yet | open |
