@@ -138,10 +138,10 @@ rows on each block alone:
 | unit_repeat: two readings of element 0 in each of the 30 unit runs | at most 0.03 % | 0.0322 % | ss_cold sample 17: missed, in signoff/pending |
 | cal_repeat: two successive readings of the residual, four periods each | at most 0.1 mV | 0.00014 mV | ss_cold |
 
-unit_repeat misses in one run of 30: the last reading of element 0, at the end of the record, is
-still moving in that run, and the same run at reltol 1e-5 reads 0.0149 %; every other run reads
-0.0029 % or less, and the spread itself moves by 0.00002 % between the two settings
-(docs/design-notes.md, Open). The loop bench also reads real margins at the crossing ss, 1.71 V,
+unit_repeat misses in one run of 30: element 0's settled last reading is 11 uV from its first, and
+the same run at reltol 1e-5 reads 5 uV (0.0149 %), so about half is the simulator and half a real
+change of that element's level whose cause is not found; every other run reads 0.0029 % or less,
+and the spread itself moves by 0.00002 % between the two settings (docs/design-notes.md, Open). The loop bench also reads real margins at the crossing ss, 1.71 V,
 -40 C with low resistors and capacitors, which it voided before: 70.7 and 68.3 deg (`signoff sim
 signoff/crossings/houvex.toml loop --corner ss_low_rc`, both blocks extracted).
 

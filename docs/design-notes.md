@@ -519,13 +519,14 @@ run's log while signoff runs.
 **unit_repeat misses in one mismatch run.** With the switches and the comparator extracted, CI's
 run 17 of the unit bench at ss_cold reads the two readings of element 0 0.0322 % apart (limit
 0.03 %); the other 29 runs read 0.0029 % or less. Run again by hand with signoff's start-up file it
-reads the same, and at reltol 1e-5 0.0149 %. In that run the last reading, at the end of the
-record, is still moving: -517.752 mV at 21.5 us, -517.729 mV at 21.9 us and -517.733 mV at the
-reading (-517.702 and -517.727 mV at reltol 1e-5), while the first reading is -517.722 mV at both
-settings and every other element's level agrees within 1.6 uV between them. So part is settling
-after the last code change, part the simulator; the spread moves by 0.00002 % between the settings.
-Not mended: the next step is the last step's settling (what moves after 21.5 us in that draw), then
-the reading's tolerance. It stands in signoff/pending.
+reads the same, and at reltol 1e-5 0.0149 %; every other element's level agrees within 1.6 uV
+between the two settings. The last reading is settled: after the last code change the output rings
+down (-521.14 mV at 21.6 us, -518.07 at 21.7, -517.62 at 21.8, -517.729 at 21.9) and stays at
+-517.733 mV from 21.95 us, 11 uV from the first reading's -517.722 mV (5 uV at reltol 1e-5). Element
+0's cascode drain sits 18 uV higher at the end than at the first reading and VBN 1 uV higher. So
+about half of it is the simulator and half a real change of element 0's level over 16 us in that
+draw, whose cause is not found; the spread moves by 0.00002 % between the settings. It stands in
+signoff/pending.
 
 
 **No dummy elements at the ends of the switches' groups.** dac_switches places its 32 elements in
