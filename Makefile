@@ -5,7 +5,7 @@ CAL_CYCLES = 220
 
 include mk/setup.mk
 
-.PHONY: all patterns logic layout test main trim-edges datasheet-plots clean
+.PHONY: all patterns logic layout test main trim-edges startup-mc datasheet-plots clean
 
 all: tools patterns logic layout
 
@@ -87,6 +87,11 @@ datasheet-plots: | $(VENV_DONE)
 trim-edges: all
 	signoff sim signoff/houvex.toml calpath --corner ff_hot --samples 0 \
 	  --at offset_mv=10.5,-10.5 --at cmp_offset_mv=3,-3 --out build/trim-edges
+
+# recorded run: the start-up bench in 10 mismatch runs at ss_cold, the corner where the output common
+# mode rings during a slow supply ramp (docs/design-notes.md, Open)
+startup-mc: all
+	signoff sim signoff/houvex.toml startup --corner ss_cold --samples 10 --out build/startup-mc
 
 include mk/layout.mk
 include mk/crossings.mk

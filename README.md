@@ -213,7 +213,8 @@ case), which signoff does not judge; `make test` prints it before the signoff ru
 
 Other targets: `make layout` builds the drawn blocks' GDS in build/gds (never committed), `make
 layout-png` draws docs/dac_array.png, docs/dac_switches.png and docs/comparator.png from them, `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges and writes docs/crossings.md, `make trim-edges` runs the calibration path with the offsets
+ranges and writes docs/crossings.md, `make startup-mc` runs the start-up bench in 10 mismatch runs at
+ss_cold, `make trim-edges` runs the calibration path with the offsets
 at plus and minus three sigma at ff_hot, `make logic-bench` runs the calibration logic's
 self-checking bench and reset test, `make flow` runs the logic through the OpenROAD flow into
 build/flow, and `make datasheet-plots` redraws the datasheet's plots from a signoff run.

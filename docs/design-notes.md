@@ -553,11 +553,15 @@ throughout. A limit cycle around the unstable point fits the 0.24 to 0.92 V swin
 not a small-signal crossover. The common mode parks near the start-up detector's threshold of about
 0.6 V, so the start-up pull-down acting with the common-mode feedback out of headroom is the likely
 path; which one flips the sign is not isolated, and nothing is mended: it happens only below the
-supply's range and dies out before it (signoff/pending, cm-ringing-low-supply).
+supply's range and dies out before it (signoff/pending, cm-ringing-low-supply). `make startup-mc`
+runs the start-up bench (release from the held low state and the 1 ms ramp from zero) in 10 mismatch
+runs at ss_cold: every run starts, the output common mode 0.842 to 0.867 V at the end (row limit
+0.8 V), 86 to 120 s a run, 3.7 minutes on six cores (run of 7b5ef1e's circuit, both blocks
+extracted).
 
 **A start-up mismatch run that does not finish.** With three mismatch runs at tt the start-up bench's
 second run passed signoff's 30-minute time-out, its ramp copy's supply between about 0.72 and 1.08 V. The
-startup_cm row has no mismatch runs, so CI does not meet it; the cause is open.
+startup_cm row has no mismatch runs, so CI does not meet it; the cause is open. The 10 runs of `make startup-mc` at ss_cold, with both blocks drawn, all finished within 2 minutes each; the tt case is not run again.
 
 **The residual's floor in the mismatch runs.** In several of the 30 mismatch runs at tt one decision
 of the search lies within the simulator's error of its threshold, so the loaded code follows the
