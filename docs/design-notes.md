@@ -431,6 +431,12 @@ mismatch run -8.8 mV, its output repeating every four periods instead of two. Wi
 block the same runs read 0.002, 2.28 and 0.17 mV. A schematic's wire loads go only when its layout
 key comes in.
 
+**The switches' own power.** The switches bench with a reading of its supply current added, over
+its 100 ns of mid-scale edges (16 elements switching each way at 55 and 105 ns, the clock running):
+40.0 uA at tt (72 uW), 34.5 uA at ss_cold (59 uW) and 51.8 uA at ff_hot (98 uW), latches, drivers and
+the clock buffer with the extracted wiring, against the 0.4 mW of the architecture's budget (`signoff
+sim` on a copy of the deck with that reading, no mismatch).
+
 **The switches bench's summing node.** It holds IOP and ION at VDD/2, as the array bench holds the
 array's outputs; in the whole circuit at ss_cold the summing nodes sit higher and C<k> at about
 1.05 V, where the same bench with IOP and ION at 1.04 V read a spread of 7.5 ps against 7.3 ps
