@@ -92,7 +92,8 @@ inl_typical at 1.0002 LSB (`signoff sim` on a patched copy at tt), and puts unit
 signoff/pending; no circuit or bench changed between the two commits. CI on a clean clone of
 33d9ab8 with an empty HOME then ended SIGNOFF OPEN on houvex (36 of 37 rows met, unit_repeat open
 in signoff/pending, 3 of 3 planted faults caught) and SIGNOFF PASS on the three drawn blocks, with
-the same figures, exiting 0; the commits after it change only docs, plots and make main's message.
+the same figures, exiting 0; the commits after it change only docs, plots, make main's message and
+a new make target outside CI (startup-mc).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
