@@ -155,10 +155,11 @@ in docs/design-notes.md (section Numerical floor).
 
 The spectrum below is the tone bench's record at tt from the CI run of f58a3db: 61.0 dB, H2
 -70.0 dBc, H3 -68.6 dBc (docs/tone_spectrum_tt.png, drawn by `make datasheet-plots` from that run;
-the datasheet's other plots come from the same run). The same bench at tt read 62.8 dB with the
-switches' schematic stripped of its wire loads and 61.4 dB with the switches extracted alone
-(`signoff sim` runs recorded in docs/design-notes.md); the old bench, with the search, read 62.4 dB
-on the schematic switches with estimated wire loads.
+the datasheet's other plots come from the same run). That figure is the bench's own setting (device
+bypass, chgtol 1e-13), which on the drawn blocks reads 1.8 dB low: the same deck at tt with reltol
+1e-5, no bypass and the default chgtol reads 62.80 dB, H2 -70.4 dBc, H3 -69.3 dBc (docs/design-notes.md).
+The rows hold at the bench's setting, but the tone's numerical floor is over the 0.5 dB allowed and
+stands in signoff/pending (tone-floor).
 
 ![tone spectrum at typical](docs/tone_spectrum_tt.png)
 

@@ -57,7 +57,7 @@ schematics.
 | parameter | condition | limit | value | source |
 |---|---|---|---|---|
 | in-band SNDR | -3 dBFS, 0.80 MHz, 2.5 MHz band, 2^14 samples, 30 mismatch runs at each corner | at least 57 dB | 61.2 dB worst (ff_hot, run 18) | model |
-| in-band SNDR | -3 dBFS, 0.80 MHz, 1024 samples, trim at its zero code, no mismatch | at least 59 dB at tt, 57 dB at every corner | 61.0 dB at tt, 61.7 dB at ff_hot, 62.4 dB at ss_cold | transistors, three blocks extracted |
+| in-band SNDR | -3 dBFS, 0.80 MHz, 1024 samples, trim at its zero code, no mismatch | at least 59 dB at tt, 57 dB at every corner | 61.0 dB at tt, 61.7 dB at ff_hot, 62.4 dB at ss_cold, at the bench's simulator setting, which reads low: 62.8 dB at tt at reltol 1e-5 without bypass | transistors, three blocks extracted |
 | harmonics | as above, tt | | H2 -70.0 dBc, H3 -68.6 dBc | transistors, three blocks extracted |
 | mismatch share of the in-band error | 30 mismatch runs at each corner | | -76.0 dBc worst | model |
 | noise share of the in-band error | .noise of the filter and its sources, an estimate | | -74.0 dBc worst (23.3 to 24.4 uV rms in band) | model |

@@ -270,6 +270,7 @@ or the same deck with only its options changed, no mismatch unless named).
 | switches, ss_cold | no mismatch | 7.3 ps (0.2 ns step, trtol 1) | 4.9 ps with 5 ps steps throughout | 2.4 ps, against 100 ps |
 | trim, tt | no mismatch | zero at the default reltol | reltol 1e-6 | 1.4e-5 LSB |
 | unit, ss_cold | run 17 | spread 0.229462 %, repeat 0.032217 % | 0.229444 %, 0.0149 % at reltol 1e-5 | 0.00002 % on the spread; the repeat misses (Open) |
+| tone, tt | no mismatch | 61.01 dB (bypass, chgtol 1e-13) | 62.80 dB at reltol 1e-5, no bypass, default chgtol | 1.79 dB: over the floor (Open) |
 | cal, tt | no mismatch and runs 1 and 2 | residual over 12 periods: 0.02095, 0.12371, 0.27480 mV | over 4 periods: 0.02094, 0.12337, 0.27468 mV | 0.0003 mV at most (a reading, not a tolerance) |
 
 **Tone bench over its run budget, and its old setting outside the floor.** Three tone runs took 16 to
@@ -500,13 +501,19 @@ the larger part of a unit run's cost. No project setting changes it.
 tt went from about 195 s to 240 s and a mismatch run to 205 to 225 s on a machine with five runs
 at once.
 
-**The tone loses 1.4 dB to the drawn switches.** The tone bench without its search read 62.81 dB at
-tt (H2 -70.7, H3 -69.7 dBc) with dac_switches on its schematic stripped of its estimated wire loads,
-61.44 dB (H2 -69.6, H3 -69.0 dBc) with dac_switches extracted, and 61.01 dB (H2 -70.0, H3 -68.6 dBc)
-with the comparator extracted too (`signoff sim signoff/houvex.toml tone --corner tt` on each); CI's
-run of f58a3db reads 61.0, 62.4 and 61.7 dB at tt, ss_cold and ff_hot. The switches' extracted
-wiring costs about 1.4 dB at tt and the comparator's a further 0.4 dB; the rows (59 and 57 dB) hold
-by 2.0 dB and more. Which nets carry the loss is not yet traced.
+**The tone bench's setting reads 1.8 dB low on the drawn blocks.** The tone bench without its
+search, at its own setting (device bypass, chgtol 1e-13), read 62.81 dB at tt (H2 -70.7, H3 -69.7 dBc)
+with dac_switches on its schematic stripped of its estimated wire loads, 61.44 dB with dac_switches
+extracted and 61.01 dB (H2 -70.0, H3 -68.6 dBc) with the comparator extracted too (`signoff sim
+signoff/houvex.toml tone --corner tt` on each; CI's run of f58a3db reads 61.0, 62.4 and 61.7 dB at
+tt, ss_cold and ff_hot). The same deck with both blocks extracted at reltol 1e-5 without bypass and
+at the default chgtol, run by hand with signoff's start-up file (about 95 minutes of one core), reads
+62.80 dB, H2 -70.4 and H3 -69.3 dBc. So the drawn wiring costs the circuit nothing measurable; the
+bench's setting does, and its error under the tone figure grew from 0.47 dB on the schematic
+switches to 1.79 dB with the extracted ones, over the 0.5 dB that the floor allows. The rows hold at
+the bench's setting (61.0 dB against 59), which reads low, but the figure's floor is not shown: it
+stands in signoff/pending (tone-floor). Tighter settings cost time that CI does not have (see CI
+budget with drawn blocks).
 
 **The tone bench searched for nothing.** Its SNDR excludes DC and the cal and powerup rows judge the
 calibration, yet each tone run ran the 139-cycle search with the logic in co-simulation before its
