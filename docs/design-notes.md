@@ -508,8 +508,8 @@ extracted and 61.01 dB (H2 -70.0, H3 -68.6 dBc) with the comparator extracted to
 signoff/houvex.toml tone --corner tt` on each; CI's run of f58a3db reads 61.0, 62.4 and 61.7 dB at
 tt, ss_cold and ff_hot). The same deck with both blocks extracted at reltol 1e-5 without bypass and
 at the default chgtol, run by hand with signoff's start-up file (about 95 minutes of one core), reads
-62.80 dB, H2 -70.4 and H3 -69.3 dBc. So the drawn wiring costs the circuit nothing measurable; the
-bench's setting does, and its error under the tone figure grew from 0.47 dB on the schematic
+62.80 dB, H2 -70.4 and H3 -69.3 dBc, where the bench's setting read on the schematic switches: no
+loss from the drawn wiring is seen at that setting; the bench's setting loses, and its error under the tone figure grew from 0.47 dB on the schematic
 switches to 1.79 dB with the extracted ones, over the 0.5 dB that the floor allows. The rows hold at
 the bench's setting (61.0 dB against 59), which reads low, but the figure's floor is not shown: it
 stands in signoff/pending (tone-floor). Tighter settings cost time that CI does not have (see CI
