@@ -163,34 +163,35 @@ stands in signoff/pending (tone-floor).
 
 ![tone spectrum at typical](docs/tone_spectrum_tt.png)
 
-CI on a clean clone of f58a3db with an empty HOME took 37.2 minutes on 8 cores and 259.6
-CPU-minutes (user and system time of `.ci/run`), over the 30 minutes and 200 CPU-minutes aimed at;
-a 2-core machine would need about 130 minutes, over CI's limit of 120. The second run, of 33d9ab8,
-took 43.0 minutes and 262.9 CPU-minutes with a `make main` run and a single-core tone reference
-sharing the machine. The ledger, from the run
-folders' own times (run.log less run.sp, the sum of each bench's runs under CI's load, which
-overstates CPU time where more runs than cores shared the machine), in minutes:
+The final CI run, on a fresh clone of 35b14c0 with ../shared beside it and an empty HOME on an
+otherwise quiet machine, ended as 33d9ab8's did (SIGNOFF OPEN on houvex with unit_repeat open,
+3 of 3 faults caught; SIGNOFF PASS on the three drawn blocks; exit 0) in 29.4 minutes on 8 cores
+and 212.8 CPU-minutes (user and system time of `.ci/run`): within the 30 minutes, over the 200
+CPU-minutes aimed at; a 2-core machine would need about 106 minutes of CI's 120. The earlier runs
+took 37.2 minutes and 259.6 CPU-minutes (f58a3db) and 43.0 and 262.9 (33d9ab8), each with other
+runs sharing the machine. The ledger of the final run, from the run folders' own times (run.log
+less run.sp, summed over each bench's runs), in minutes:
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| houvex | cal | 33 | 151.0 |
-| houvex | tone | 3 | 40.5 |
-| houvex | unit | 31 | 28.6 |
-| houvex | powerup | 3 | 10.1 |
-| houvex | startup | 4 | 6.0 |
-| houvex | loop | 3 | 4.5 |
-| houvex | skew, comparator_offset, calpath, inl, comparator, trim | 3 to 30 each | 14.3 in all |
+| houvex | cal | 33 | 104.1 |
+| houvex | tone | 3 | 36.2 |
+| houvex | unit | 31 | 23.6 |
+| houvex | powerup | 3 | 8.6 |
+| houvex | startup | 4 | 5.3 |
+| houvex | loop | 3 | 4.1 |
+| houvex | comparator_offset, skew, calpath, inl, comparator, trim | 3 to 30 each | 13.5 in all |
 | houvex | model (90 runs), agree, logic, flow | command benches | not in the run folders' times |
-| dac_switches | switches, DRC, LVS, extraction | 30 | 8.8, and 0.4 for the checks |
-| comparator | comparator_offset, DRC, LVS, extraction | 30 | 5.3, and 0.1 |
-| dac_array | array, DRC, LVS, extraction, fault | 30 | 0.6, and 0.5 |
+| dac_switches | switches, and DRC, LVS, extraction, fault | 30 | 6.5, and 0.3 |
+| comparator | comparator_offset, and DRC, LVS, extraction | 30 | 4.5, and 0.1 |
+| dac_array | array, and DRC, LVS, extraction, fault | 30 | 0.5, and 0.4 |
 
 Against the CI run of 40f0ba4 (34.3 minutes, 227.7 CPU-minutes, the switches and the comparator on
 their schematics) the cuts took about a fifth out of each mismatch calibration run (one four-period
 reading in place of two of twelve, no record) and the search out of the tone, but drawing the two
 blocks added 20 to 30 % to every whole-circuit run (2,467 more capacitors, 13 % more time points),
 and each whole-circuit run spends 20 to 40 s expanding its 1,350 to 1,400 kit device instances
-before its first time point. The budget is not met and stands in signoff/pending (ci-time), with
+before its first time point. The CPU budget is not met and stands in signoff/pending (ci-time), with
 the analysis in docs/design-notes.md (CI budget with drawn blocks).
 
 ## Use
