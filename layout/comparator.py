@@ -5,22 +5,19 @@
 # make build/gds/comparator.gds; the GDS is a build product, never committed.
 import os
 import subprocess
+import sys
 import tempfile
 import klayout.db as db
 
 OUT = globals().get("out", "build/gds/comparator.gds")
 HERE = os.path.dirname(os.path.abspath(__file__))
-
-L = {name: (n, d) for name, n, d in [
-    ("nwell", 64, 20), ("diff", 65, 20), ("tap", 65, 44), ("poly", 66, 20), ("licon", 66, 44),
-    ("li", 67, 20), ("mcon", 67, 44), ("met1", 68, 20), ("via", 68, 44), ("met2", 69, 20),
-    ("via2", 69, 44), ("met3", 70, 20), ("via3", 70, 44), ("met4", 71, 20), ("nsdm", 93, 44),
-    ("psdm", 94, 20), ("npc", 95, 20), ("met3_text", 70, 5)]}
+sys.path.insert(0, HERE)
+from sky130_layers import LAYERS  # noqa: E402
 
 ly = db.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("comparator")
-layers = {name: ly.layer(n, d) for name, (n, d) in L.items()}
+layers = {name: ly.layer(n, d) for name, (n, d) in LAYERS.items()}
 
 
 def g(v):

@@ -1,18 +1,16 @@
 import os
+import sys
 import klayout.db as db
 
-OUT = globals().get("out", "build/gds/dac_array.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sky130_layers import LAYERS, cut_grid  # noqa: E402
 
-L = {name: (n, d) for name, n, d in [
-    ("diff", 65, 20), ("tap", 65, 44), ("poly", 66, 20), ("licon", 66, 44), ("li", 67, 20),
-    ("mcon", 67, 44), ("met1", 68, 20), ("via", 68, 44), ("met2", 69, 20), ("via2", 69, 44),
-    ("met3", 70, 20), ("via3", 70, 44), ("met4", 71, 20), ("nsdm", 93, 44), ("psdm", 94, 20),
-    ("npc", 95, 20), ("met2_text", 69, 5), ("met4_text", 71, 5)]}
+OUT = globals().get("out", "build/gds/dac_array.gds")
 
 ly = db.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("dac_array")
-layers = {name: ly.layer(n, d) for name, (n, d) in L.items()}
+layers = {name: ly.layer(n, d) for name, (n, d) in LAYERS.items()}
 
 
 def box(layer, x1, y1, x2, y2):
@@ -21,14 +19,8 @@ def box(layer, x1, y1, x2, y2):
 
 def cuts(layer, size, x1, x2, y1, y2, pitch):
     """a column or grid of square cuts centred in the span, at the given pitch"""
-    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    x0 = x1 + ((x2 - x1) - (nx - 1) * pitch - size) / 2
-    y0 = y1 + ((y2 - y1) - (ny - 1) * pitch - size) / 2
-    for i in range(nx):
-        for j in range(ny):
-            box(layer, round(x0 + i * pitch, 3), round(y0 + j * pitch, 3),
-                round(x0 + i * pitch + size, 3), round(y0 + j * pitch + size, 3))
+    for cut in cut_grid(size, x1, x2, y1, y2, pitch):
+        box(layer, *cut)
 
 
 SD = 0.29  # one licon column: 0.06 + 0.17 + 0.06 to the gate

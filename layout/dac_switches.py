@@ -1,19 +1,18 @@
 import os
+import sys
 import klayout.db as db
 
-OUT = globals().get("out", "build/gds/dac_switches.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sky130_layers import LAYERS, cut_grid  # noqa: E402
 
-L = {name: (n, d) for name, n, d in [
-    ("nwell", 64, 20), ("diff", 65, 20), ("tap", 65, 44), ("poly", 66, 20), ("licon", 66, 44),
-    ("li", 67, 20), ("mcon", 67, 44), ("met1", 68, 20), ("via", 68, 44), ("met2", 69, 20),
-    ("via2", 69, 44), ("met3", 70, 20), ("via3", 70, 44), ("met4", 71, 20), ("nsdm", 93, 44),
-    ("psdm", 94, 20), ("npc", 95, 20), ("met1_text", 68, 5), ("met2_text", 69, 5), ("met3_text", 70, 5)]}
+OUT = globals().get("out", "build/gds/dac_switches.gds")
 
 ly = db.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("dac_switches")
 el = ly.create_cell("dac_element")
-layers = {name: ly.layer(n, d) for name, (n, d) in L.items()}
+layers = {name: ly.layer(n, d) for name, (n, d) in LAYERS.items()}
+ROWS = []                                  # the element's diffusions and ties, for the gaps' dummies
 
 
 def box(c, layer, x1, y1, x2, y2):
@@ -22,14 +21,8 @@ def box(c, layer, x1, y1, x2, y2):
 
 def cuts(c, layer, size, x1, x2, y1, y2, pitch):
     """a row, column or grid of square cuts centred in the span, at the given pitch"""
-    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    x0 = x1 + ((x2 - x1) - (nx - 1) * pitch - size) / 2
-    y0 = y1 + ((y2 - y1) - (ny - 1) * pitch - size) / 2
-    for i in range(nx):
-        for j in range(ny):
-            box(c, layer, round(x0 + i * pitch, 3), round(y0 + j * pitch, 3),
-                round(x0 + i * pitch + size, 3), round(y0 + j * pitch + size, 3))
+    for cut in cut_grid(size, x1, x2, y1, y2, pitch):
+        box(c, layer, *cut)
 
 
 def label(layer, text, x, y):
@@ -54,6 +47,8 @@ def chain(c, x, y, w, toks, pmos):
             x += t
     box(c, "diff", x0, y, x, y + w)
     box(c, "psdm" if pmos else "nsdm", x0 - 0.125, y - 0.125, x + 0.125, y + w + 0.125)
+    if c is el:
+        ROWS.append(("diff", x0, x, y, w, "psdm" if pmos else "nsdm"))
     nl = int((w - 0.29) / 0.34 + 1e-6) + 1
     ly0 = y + (w - (nl - 1) * 0.34 - 0.17) / 2
     for xm in nodes:
@@ -85,6 +80,7 @@ def tap(c, y, xl, xr, pwell):
     """a tie 0.35 high under a supply rail; its li between xl and xr clears the li columns beside it"""
     box(c, "tap", 0.35, y, 1.99, y + 0.35)
     box(c, "psdm" if pwell else "nsdm", 0.225, y - 0.125, 2.115, y + 0.475)
+    ROWS.append(("tap", 0.35, 1.99, y, 0.35, "psdm" if pwell else "nsdm"))
     cuts(c, "licon", 0.17, xl + 0.08, xr - 0.08, y + 0.09, y + 0.26, 0.34)
     box(c, "li", xl, y + 0.09, xr, y + 0.26)
 
@@ -284,9 +280,9 @@ for k, xp in PIN.items():
     label("met1_text", f"S{k}", xp - 1.17 + XSLAB, YSLAB)
 
 # wells: one band over each row of pmos, the whole width (bands of single elements would leave
-# gaps under 1.27 um between groups)
-box(top, "nwell", XS0[0] - 1.6, -0.2, XS0[-1] + 1.6, 1.9)
-box(top, "nwell", XS0[0] - 1.6, 10.93, XS0[-1] + 1.6, 14.23)
+# gaps under 1.27 um between groups), the outer gaps included for their dummies
+box(top, "nwell", XS0[0] - 2.61, -0.2, XS0[-1] + 2.61, 1.9)
+box(top, "nwell", XS0[0] - 2.61, 10.93, XS0[-1] + 2.61, 14.23)
 
 # groups of four elements: each has its own metal3 clock lines, fed at its centre by the tree
 GROUPS = [XS0[4 * g:4 * g + 4] for g in range(8)]
@@ -353,6 +349,32 @@ for gl in gaps:
     if low is None:
         via_at(top, xv, sum(RVDD) / 2, 1)
         via_at(top, xs, sum(RVSS) / 2, 1)
+
+# dummies, so that the end elements of a group see at their outer edge what a middle one sees from
+# its neighbour. Each row of the element, device rows and ties, gets one diffusion in each gap with
+# its implant 0.125 around, as chain and tap draw them, and no poly across it (no device): its left
+# edge where the next column's row starts (x0 past the gap's left edge), its right edge where the
+# previous column's row ends (2.34 - x1 before the gap's right edge). The STI between an end
+# element and the dummy is then the STI between two elements: 0.7 um at the master's rows and the
+# ties, 0.76 at the drivers' nmos, 1.06 at the rest. M13's row stands 0.80 and 0.81 in from its
+# column's edges, 1.61 apart, more than the gap: a strip of the minimum 0.15 at the gap's centre,
+# 1.45 from either side. The neighbours' own gates, 1.28 um or more from an end element's, would
+# cross these dummies and are left out. The dummies float (the ties join their well).
+for gl in gaps:
+    for kind, x0, x1, y, w, imp in ROWS:
+        a, b = gl + x0, gl + 1.44 - (2.34 - x1)
+        if b - a < 0.15:
+            a, b = (a + b) / 2 - 0.075, (a + b) / 2 + 0.075
+        box(top, kind, a, y, b, y + w)
+        box(top, imp, a - 0.125, y - 0.125, b + 0.125, y + w + 0.125)
+    # a column's three clock branches and contacts reach 0.115 into the next one, 0.525 beside its
+    # mn gate: a group's first element gets them in poly alone (no licon, floating), from 0.65, the
+    # ck gate's place, to the contact at xk; 0.535 clear of the previous group's contacts and 0.075
+    # off the dummies below and above them (poly.c)
+    xk = gl + 1.44 - 2.34 + XCK
+    for yc in (AT + 0.15, YB - 0.15, YC + 2.15):
+        box(top, "poly", gl + 0.65, yc - 0.075, xk + 0.135, yc + 0.075)
+        box(top, "poly", xk - 0.135, yc - 0.165, xk + 0.135, yc + 0.165)
 
 # ---------------------------------------------------------------------------------------------
 # clock tree: an H-tree in the channel under the elements, metal3 across and metal4 up, one for

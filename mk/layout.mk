@@ -4,7 +4,7 @@ DRAWN = dac_array dac_switches comparator
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/sky130_layers.py
 	@command -v $(KLAYOUT) >/dev/null || { echo "layout: $(KLAYOUT) not found; the drawn blocks' GDS needs KLayout" >&2; exit 1; }
 	mkdir -p build/gds
 	$(KLAYOUT) -b -r $< -rd out=$@
