@@ -33,11 +33,11 @@ let mismatch = v(mm)[0]
 if tnow < 10.6u
   delete all
   option bypass=0 chgtol=1e-14 reltol=1e-4
-  * a mismatch run ends after its one reading, 0.7 us after done, a corner run after its power
-  * reading, 1.1 us after done
-  let tend = tnow + 1.1u
+  * a mismatch run ends after its one reading, 0.5 us after done, a corner run after its power
+  * reading, 0.9 us after done
+  let tend = tnow + 0.9u
   if mismatch > 0.5
-    let tend = tnow + 0.7u
+    let tend = tnow + 0.5u
   end
   stop when time > $&tend
   resume
@@ -52,14 +52,16 @@ let pa = -i(vdda) * v(vdda)
 meas tran before avg vd from=1.6u to=2.0u
 let half = mean(v(vref)) / 2
 meas tran tdone when v(done)=$&half rise=1
-* 0.45 us after done for the last trim step to settle, then four periods, an even count that cancels
-* the mid-scale ripple (over 2, 4, 8 and 12 periods the same run reads within 0.0001 mV); at the
-* corners the next four are read again to show the simulator's floor, and power over twelve; a
-* later done runs past the end and voids the run
-let t1 = tdone + 0.45u
-let t2 = tdone + 0.65u
-let t3 = tdone + 0.85u
-let t4 = tdone + 1.05u
+* 0.25 us after done, six of the filter's 40 ns time constants, for the last trim step to settle
+* (in mismatch runs 3, 22 and 30 at tt the reading from 0.25 us and the one from 0.45 us agree
+* within 0.0004 mV), then four periods, an even count that cancels the mid-scale ripple (over 2, 4,
+* 8 and 12 periods the same run reads within 0.0001 mV); at the corners the next four are read
+* again to show the simulator's floor, and power over twelve; a later done runs past the end and
+* voids the run
+let t1 = tdone + 0.25u
+let t2 = tdone + 0.45u
+let t3 = tdone + 0.65u
+let t4 = tdone + 0.85u
 meas tran after avg vd from=$&t1 to=$&t2
 let offset_before_mv = 1000 * before
 let residual_mv = 1000 * abs(after)

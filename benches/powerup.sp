@@ -18,13 +18,13 @@ rrst rstn_src rstn_in 50
 * mismatch runs is open: docs/design-notes.md); from done on, where the residual is read, no bypass, the default chgtol and reltol 1e-4.
 * xtrtol: the logic's xspice ports would otherwise cut trtol to 1
 .option xtrtol=7 klu bypass=1 chgtol=1e-13
-.tran 1n 9.05u 0 25n uic
+.tran 1n 8.45u 0 25n uic
 .control
 stop when v(done) > 0.8
 run
 * a run whose done never rose has ended here: a further resume would start it again from zero
 let tnow = time[length(time) - 1]
-if tnow < 9.0u
+if tnow < 8.4u
   delete all
   option bypass=0 chgtol=1e-14 reltol=1e-4
   resume
@@ -34,10 +34,10 @@ let half = mean(v(vref)) / 2
 meas tran tdone when v(done)=$&half rise=1
 meas tran tstrobe when v(strobe)=$&half rise=1
 meas tran vbn_first find v(xdut.vbn) at=$&tstrobe
-* 0.45 us after done for the last trim step to settle, then twelve periods, an even count that
-* cancels the mid-scale ripple; a later done runs past the end and voids the run
-let t1 = tdone + 0.45u
-let t2 = tdone + 1.05u
+* 0.25 us after done for the last trim step to settle, then four periods, an even count that
+* cancels the mid-scale ripple, as in the cal bench; a later done runs past the end and voids the run
+let t1 = tdone + 0.25u
+let t2 = tdone + 0.45u
 meas tran after avg vd from=$&t1 to=$&t2
 meas tran vbn_end avg v(xdut.vbn) from=$&t1 to=$&t2
 let residual_mv = 1000 * abs(after)

@@ -12,9 +12,10 @@ Houvex main function: a -3 dBFS modulated tone through the whole circuit
 vdda vdda 0 PWL(0 0 1u {vdd})
 
 .save v(outp) v(outn)
-* klu, device bypass and chgtol 1e-13 for speed (the latches' small charges take longer steps after
-* each edge); the floor against reltol 1e-5 without bypass is in docs/design-notes.md
-.option klu bypass=1 chgtol=1e-13
+* klu and device bypass for speed, at the default chgtol: with chgtol 1e-13 the extracted blocks'
+* small charges took long steps after each edge and the figure read 1.8 dB low at tt; the floor
+* against reltol 1e-5 without bypass is in docs/design-notes.md
+.option klu bypass=1
 .tran 1n 55.8u 0 10n uic
 .control
 set wr_singlescale

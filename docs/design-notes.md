@@ -467,6 +467,46 @@ before, 0.8 ns on the schematic, limit 10 ns). The model's comparator deck read 
 0.28 mV at ss_cold where the bisection finds about 0, because at 3 ns the decision was unfinished;
 it reads CMP at 5 ns.
 
+**End elements faced the strap gaps.** The 1.44 um gaps between the groups of four, where the
+supply straps come down, left each group's end elements with no neighbour's diffusion and poly
+beside them: 2.5 um of STI where a middle element sees 1.06 um. Fix: in each of the nine gaps every
+row of the element (device rows and ties) gets a diffusion with its implant, edges where the
+neighbours' rows would stand, so the STI beside an end element is the STI between two elements (M13's
+row, 1.61 um between neighbours, gets a 0.15 um strip at the gap's centre, 1.45 um from either side),
+and each group's first element gets a poly-only copy of its neighbour's clock branches and contacts.
+No poly crosses a dummy diffusion, so they are not devices: the extraction keeps its 622 devices and
+LVS its 614. The neighbours' own gates, 1.28 um or more from an end element's, would cross the
+dummies and make transistors; they are left out, as the 1.44 um gap is 0.2 um short of holding both
+neighbours' edge diffusion and gate. Wiring rose from 577.8 to 583.6 fF, all of it the floating
+dummies' coupling to the rails; the area is unchanged (`signoff run signoff/dac_switches.toml`:
+DRC clean, LVS match, switch_spread 26.7 ps worst against 27.2 ps before). The extraction carries no
+layout-dependent effects, so no figure here can show what the dummies do for the silicon.
+
+**The switches bench's floor in mismatch runs.** Samples 4, 9 and 25 at ss_cold (the row's own draws,
+the deck run by hand with signoff's start-up file) read 21.19, 25.34 and 20.69 ps at the bench's
+0.2 ns step and trtol 1, 24.44, 24.81 and 16.50 ps with 20 ps steps, 24.65, 24.99 and 16.52 ps with
+5 ps steps (sample 25 at 5 ps and the default trtol: 16.52 ps): the bench reads within 4.2 ps of the
+converged figure, under a tenth of the 100 ps limit. A 20 ps step would cost 33 s a run against 8 s.
+At the bench's setting sample 25 read 11.99 ps on the layout before the dummies and 20.69 ps after
+(a few aF apart); its converged figure on the earlier layout was not run. The row's worst over 30
+runs moved from 27.2 to 26.7 ps.
+
+**unit_repeat missed in one mismatch run.** With the switches and the comparator extracted, CI's
+run 17 of the unit bench at ss_cold read the two readings of element 0 0.0322 % apart (limit
+0.03 %); the other 29 runs read 0.0029 % or less. The last reading is settled: after the last code
+change the output rings down (-521.14 mV at 21.6 us, -518.07 at 21.7, -517.62 at 21.8, -517.729 at
+21.9) and stays at -517.733 mV from 21.95 us, 11 uV from the first reading's -517.722 mV. The same
+deck (`signoff sim ... unit --corner ss_cold` with MC_MM_SWITCH=1 and seed 17, run by hand with
+signoff's start-up file) read 0.0322 % as the bench stood, 0.0230 % with reltol 1e-4 in every
+reading window, 0.0225 % with reltol 1e-4 in element 0's two readings alone and 0.0170 % with
+reltol 1e-5 in those two (0.0149 % at reltol 1e-5 throughout); the spread read 0.229462, 0.229533,
+0.229436 and 0.229436 % (0.229444 % at reltol 1e-5 throughout). So 6 uV of the 11 was the
+simulator's, over a fifth of the limit, in the one figure that compares two readings microvolts
+apart. Fix: element 0's two readings, the first and the last, run at reltol 1e-5 (45.9 s a run against
+42.5 s before, on a loaded machine); the rest stays at the default. The remaining 5 uV, a real
+change of that element's level over 16 us in that draw (its cascode drain 18 uV higher at the end,
+VBN 1 uV), is within the limit; its cause is not found.
+
 ## CI budget with drawn blocks
 
 **Where a calibration run's time goes.** One cal run at tt, profiled with ngspice's rusage after each
@@ -481,25 +521,26 @@ runs end after their one reading and write no record; the reading is four period
 twelve moved three runs by 0.0001 to 0.0003 mV), and the corners read the repeat over the next four
 periods and the power over twelve. A mismatch run ends 0.7 us after done, a corner run 1.1 us after.
 
-**The calibration logic's share.** The same deck up to 2.5 us with the logic's d_cosim, its bridges
-and kit buffers against fixed levels on the trim and strobe lines: the same time points (1,889 and
-1,885) and 6 % more Newton iterations, but 41 % more device-evaluation time (21.0 s against 14.9 s):
-the co-simulation is evaluated with the analog devices at every iteration. It is the logic under
-test, so it stays in the calibration benches; the tone bench, which no longer searches, runs without
-it.
-
-**Netlist expansion grows with the square of the device count.** ngspice 45 expands subcircuits and
-their parameters in time that grows with the square of the number of kit device instances: 1.3 s for
-300 nfet_01v8 instances, 16.5 s for 1,200 (the same nested 40 x 30 deep: 18.7 s). A whole-circuit
-run holds about 1,350 to 1,400 (dac_switches 622, the array 136, the trim DAC 143, the kit buffers
-about 260 in the cal bench), so every whole-circuit run pays 20 to 40 s before its first time point,
-the larger part of a unit run's cost. No project setting changes it.
+**Profiles made without the kit's start-up setting.** The profile above, the logic's share and the
+expansion's growth, as first recorded here, were run by hand in folders that held a start-up file of
+their own (`set num_threads=1` alone), which ngspice reads in place of signoff's: they ran without
+`ngbehavior=hsa`, the kit's compatibility mode, which also drops each device instance's unused model
+bins. They had read 22 s of netlist expansion in a cal run, expansion growing with the square of
+the kit device count (16.5 s for 1,200 nfet_01v8 instances) and 41 % more device-evaluation time
+with the logic in co-simulation. Run again with signoff's start-up file in clean folders: the unit
+deck's subcircuit and parameter expansion takes 2.4 s, 1,200 nfet_01v8 instances 2.2 s all told,
+and the cal deck up to 2.5 us took 24.23 s of analysis with the logic, its bridges and buffers
+against 24.24 s with fixed levels in their place (1,889 and 1,886 time points, 10,081 and 9,631
+iterations). A whole-circuit run pays about 3 s before its first time point and the logic costs
+nothing measurable: neither is a place to cut. The time-point and iteration counts stand; the cuts
+made stand on their own comparisons of the readings. Hand runs now go in folders without a start-up
+file of their own.
 
 **dac_switches extracted slows every whole-circuit run.** Its extraction brings 2,467 capacitors
 (577.8 fF of wiring) into the netlist. The same 2.5 us of the cal deck took 13 % more time points
-(2,139 against 1,889), 8 % more iterations and about 20 % more device-evaluation time; a cal run at
-tt went from about 195 s to 240 s and a mismatch run to 205 to 225 s on a machine with five runs
-at once.
+(2,139 against 1,889), 8 % more iterations and about 20 % more device-evaluation time (that
+profile without the kit's start-up setting too); a cal run at tt went from about 195 s to 240 s and
+a mismatch run to 205 to 225 s on a machine with five runs at once (signoff's own runs).
 
 **The tone bench's setting reads 1.8 dB low on the drawn blocks.** The tone bench without its
 search, at its own setting (device bypass, chgtol 1e-13), read 62.81 dB at tt (H2 -70.7, H3 -69.7 dBc)
@@ -512,8 +553,29 @@ at the default chgtol, run by hand with signoff's start-up file (about 95 minute
 loss from the drawn wiring is seen at that setting; the bench's setting loses, and its error under the tone figure grew from 0.47 dB on the schematic
 switches to 1.79 dB with the extracted ones, over the 0.5 dB that the floor allows. The rows hold at
 the bench's setting (61.0 dB against 59), which reads low, but the figure's floor is not shown: it
-stands in signoff/pending (tone-floor). Tighter settings cost time that CI does not have (see CI
-budget with drawn blocks).
+stood in signoff/pending (tone-floor).
+
+**The tone's charge tolerance.** Which part of the bench's setting lost the 1.8 dB: the same deck at
+tt (both blocks extracted, 1024 words, the deck run by hand with signoff's start-up file in a clean
+folder, one core each, four or five at once on the machine), SNDR against the 62.80 dB reference:
+
+| setting | SNDR | H2, H3 | CPU |
+|---|---|---|---|
+| bypass, chgtol 1e-13 (the bench as it stood) | 61.01 dB | -70.0, -68.6 dBc | about 740 s |
+| no bypass, chgtol 1e-13 | 62.38 dB | -70.2, -68.6 dBc | 888 s |
+| bypass, chgtol 2e-14 | 60.84 dB | -69.9, -68.3 dBc | 850 s |
+| bypass, chgtol 3e-14 | 62.60 dB | -67.8, -71.3 dBc | 829 s |
+| bypass, default chgtol (1e-14) | 62.74 dB | -69.9, -71.9 dBc | 893 s |
+| bypass, default chgtol, reltol 5e-4 | 62.27 dB | -71.5, -70.2 dBc | 1,087 s |
+| no bypass, default chgtol | 63.28 dB | -70.3, -72.0 dBc | 1,141 s |
+| reltol 1e-5, no bypass, default chgtol (reference) | 62.80 dB | -70.4, -69.3 dBc | about 95 min |
+
+A loose charge tolerance lets the step after each edge grow while the extracted blocks' small
+nodes are still moving, and the figure falls by up to 2 dB, not steadily with the tolerance (2e-14
+read lower than 3e-14). At the default chgtol every setting reads within 0.53 dB of the reference and
+the bench's own (bypass, reltol 1e-3) within 0.06 dB. Fix: the tone bench runs at the default
+chgtol with bypass, about 25 % more CPU than before (see CI budget); the settings beside it scatter
+by +-0.5 dB, so a tone figure counts to about half a decibel.
 
 **The tone bench searched for nothing.** Its SNDR excludes DC and the cal and powerup rows judge the
 calibration, yet each tone run ran the 139-cycle search with the logic in co-simulation before its
@@ -528,25 +590,6 @@ circuit time; make main says what it runs and how long it takes, then prints tho
 run's log while signoff runs.
 
 ## Open
-
-**unit_repeat misses in one mismatch run.** With the switches and the comparator extracted, CI's
-run 17 of the unit bench at ss_cold reads the two readings of element 0 0.0322 % apart (limit
-0.03 %); the other 29 runs read 0.0029 % or less. Run again by hand with signoff's start-up file it
-reads the same, and at reltol 1e-5 0.0149 %; every other element's level agrees within 1.6 uV
-between the two settings. The last reading is settled: after the last code change the output rings
-down (-521.14 mV at 21.6 us, -518.07 at 21.7, -517.62 at 21.8, -517.729 at 21.9) and stays at
--517.733 mV from 21.95 us, 11 uV from the first reading's -517.722 mV (5 uV at reltol 1e-5). Element
-0's cascode drain sits 18 uV higher at the end than at the first reading and VBN 1 uV higher. So
-about half of it is the simulator and half a real change of element 0's level over 16 us in that
-draw, whose cause is not found; the spread moves by 0.00002 % between the settings. It stands in
-signoff/pending.
-
-
-**No dummy elements at the ends of the switches' groups.** dac_switches places its 32 elements in
-eight groups of four under the array's C<k> pins; the end elements of each group face a 1.44 um gap
-rather than a neighbour (the wells and implants run on across it). switch_spread (27 ps worst in 30
-runs, limit 100 ps) shows no need yet; the end elements' surroundings are not matched.
-
 
 **Residual offset over the 0.5 mV stretch.** In CI's runs (0105c0a) 9 of the 33 calibration runs end
 above 0.5 mV, the worst 1.06 mV (tt, run 30), within the 2 mV limit. The architecture expects the
