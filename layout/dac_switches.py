@@ -351,30 +351,31 @@ for gl in gaps:
         via_at(top, xs, sum(RVSS) / 2, 1)
 
 # dummies, so that the end elements of a group see at their outer edge what a middle one sees from
-# its neighbour. Each row of the element, device rows and ties, gets one diffusion in each gap with
-# its implant 0.125 around, as chain and tap draw them, and no poly across it (no device): its left
-# edge where the next column's row starts (x0 past the gap's left edge), its right edge where the
-# previous column's row ends (2.34 - x1 before the gap's right edge). The STI between an end
-# element and the dummy is then the STI between two elements: 0.7 um at the master's rows and the
-# ties, 0.76 at the drivers' nmos, 1.06 at the rest. M13's row stands 0.80 and 0.81 in from its
-# column's edges, 1.61 apart, more than the gap: a strip of the minimum 0.15 at the gap's centre,
-# 1.45 from either side. The neighbours' own gates, 1.28 um or more from an end element's, would
-# cross these dummies and are left out. The dummies float (the ties join their well).
+# its neighbour. Each row of the element, device rows and ties, gets one diffusion in each gap, and
+# no poly across it (no device): its left edge where the next column's row starts (x0 past the
+# gap's left edge), its right edge where the previous column's row ends (2.34 - x1 before the gap's
+# right edge). The STI between an end element and the dummy is then the STI between two elements:
+# 0.7 um at the master's rows and the ties, 0.76 at the drivers' nmos, 1.06 at the rest. M13's row
+# stands 0.80 and 0.81 in from its column's edges, 1.61 apart, more than the gap: a strip of the
+# minimum 0.15 at the gap's centre, 1.45 from either side. Each dummy is a tie of the well it stands
+# in (p+ in the substrate, n+ in the n-well; the implant 0.125 around it, at least 0.45 from the
+# device rows' own implant), so it holds its well's potential: a floating diffusion is a node that
+# only capacitance holds, and 81 of them made the loop bench's operating points four times slower.
+# The neighbours' own gates, 1.28 um or more from an end element's, would cross these dummies and
+# are left out, and so is their clock poly, which a dummy could only hold floating.
+# Two ties of one implant less than its 0.38 spacing apart share one implant box (closed by
+# growing 0.19 and shrinking back).
+TIE_IMPLANT = {"psdm": db.Region(), "nsdm": db.Region()}
 for gl in gaps:
     for kind, x0, x1, y, w, imp in ROWS:
         a, b = gl + x0, gl + 1.44 - (2.34 - x1)
         if b - a < 0.15:
             a, b = (a + b) / 2 - 0.075, (a + b) / 2 + 0.075
-        box(top, kind, a, y, b, y + w)
-        box(top, imp, a - 0.125, y - 0.125, b + 0.125, y + w + 0.125)
-    # a column's three clock branches and contacts reach 0.115 into the next one, 0.525 beside its
-    # mn gate: a group's first element gets them in poly alone (no licon, floating), from 0.65, the
-    # ck gate's place, to the contact at xk; 0.535 clear of the previous group's contacts and 0.075
-    # off the dummies below and above them (poly.c)
-    xk = gl + 1.44 - 2.34 + XCK
-    for yc in (AT + 0.15, YB - 0.15, YC + 2.15):
-        box(top, "poly", gl + 0.65, yc - 0.075, xk + 0.135, yc + 0.075)
-        box(top, "poly", xk - 0.135, yc - 0.165, xk + 0.135, yc + 0.165)
+        well_tie = imp if kind == "tap" else {"psdm": "nsdm", "nsdm": "psdm"}[imp]
+        box(top, "tap", a, y, b, y + w)
+        TIE_IMPLANT[well_tie].insert(db.Box(*(round(v * 1000) for v in (a - 0.125, y - 0.125, b + 0.125, y + w + 0.125))))
+for imp, region in TIE_IMPLANT.items():
+    top.shapes(layers[imp]).insert(region.sized(190).sized(-190))
 
 # ---------------------------------------------------------------------------------------------
 # clock tree: an H-tree in the channel under the elements, metal3 across and metal4 up, one for

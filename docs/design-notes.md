@@ -468,19 +468,28 @@ before, 0.8 ns on the schematic, limit 10 ns). The model's comparator deck read 
 it reads CMP at 5 ns.
 
 **End elements faced the strap gaps.** The 1.44 um gaps between the groups of four, where the
-supply straps come down, left each group's end elements with no neighbour's diffusion and poly
-beside them: 2.5 um of STI where a middle element sees 1.06 um. Fix: in each of the nine gaps every
-row of the element (device rows and ties) gets a diffusion with its implant, edges where the
-neighbours' rows would stand, so the STI beside an end element is the STI between two elements (M13's
-row, 1.61 um between neighbours, gets a 0.15 um strip at the gap's centre, 1.45 um from either side),
-and each group's first element gets a poly-only copy of its neighbour's clock branches and contacts.
-No poly crosses a dummy diffusion, so they are not devices: the extraction keeps its 622 devices and
-LVS its 614. The neighbours' own gates, 1.28 um or more from an end element's, would cross the
-dummies and make transistors; they are left out, as the 1.44 um gap is 0.2 um short of holding both
-neighbours' edge diffusion and gate. Wiring rose from 577.8 to 583.6 fF, all of it the floating
-dummies' coupling to the rails; the area is unchanged (`signoff run signoff/dac_switches.toml`:
-DRC clean, LVS match, switch_spread 26.7 ps worst against 27.2 ps before). The extraction carries no
-layout-dependent effects, so no figure here can show what the dummies do for the silicon.
+supply straps come down, left each group's end elements with no neighbour's diffusion beside them:
+2.5 um of STI where a middle element sees 1.06 um. Fix: in each of the nine gaps every row of the
+element (device rows and ties) gets a dummy diffusion, edges where the neighbours' rows would stand,
+so the STI beside an end element is the STI between two elements (M13's row, 1.61 um between
+neighbours, gets a 0.15 um strip at the gap's centre, 1.45 um from either side). No poly crosses a
+dummy, so they are not devices: the extraction keeps its 622 devices. The neighbours' own gates,
+1.28 um or more from an end element's, would cross the dummies and make transistors, and are left
+out (the gap is 0.2 um short of holding both neighbours' edge diffusion and gate); so is their
+clock poly (below). `signoff run signoff/dac_switches.toml`: DRC clean, LVS match, 579.0 fF of
+wiring against 577.8, the area unchanged, switch_spread 29.3 ps worst against 27.2 ps before. The
+extraction carries no layout-dependent effects, so no figure here can show what the dummies do for
+the silicon.
+
+**Floating dummies slowed the loop bench fourfold.** The first dummies were diffusions with the
+device rows' own implants (n+ in the substrate, p+ in the n-well) and poly copies of the
+neighbours' clock branches, all unconnected: 108 nodes that only capacitance held, to which signoff
+adds 1e15 ohm to ground. CI's loop runs took about 9 minutes each against 1.4 (a tt run by hand: 358
+s against 85 s on the earlier netlist, the same figures to the fifth digit). Fix: each dummy
+diffusion is a tie of the well it stands in (p+ in the substrate, n+ in the n-well, implants of one
+kind closer than their 0.38 um spacing merged), so it holds its well's potential, and the poly
+copies are gone, as a dummy could only hold them floating: the extracted block has no floating node,
+and the loop run at tt takes 93 s.
 
 **The switches bench's floor in mismatch runs.** Samples 4, 9 and 25 at ss_cold (the row's own draws,
 the deck run by hand with signoff's start-up file) read 21.19, 25.34 and 20.69 ps at the bench's
