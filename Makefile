@@ -37,8 +37,10 @@ include mk/logic.mk
 logic: build/rtl/cal_ctrl.vvp
 
 # signoff's configurations: the whole circuit's on every core, and beside it the drawn blocks' one
-# after another on two (their DRC, LVS and extraction are serial and short of work for eight); each
-# one's report is printed once all have ended, the whole circuit's last, then every verdict
+# after another on two (their DRC, LVS and extraction are serial and short of work for eight) at the
+# lowest priority, so that they take the cores the whole circuit leaves idle and do not hold back
+# its tone runs, which start last and set CI's time; each one's report is printed once all have
+# ended, the whole circuit's last, then every verdict
 DRAWN_CONFIGS = $(filter-out signoff/houvex.toml %.limits.toml,$(wildcard signoff/*.toml))
 TEST_LOGS = build/test
 
@@ -46,9 +48,9 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@echo 'open items (signoff/pending):'; cat signoff/pending
 	@rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS)
-	@echo "signoff run: $(DRAWN_CONFIGS) on two cores, beside signoff/houvex.toml"
+	@echo "signoff run: $(DRAWN_CONFIGS) on two cores at low priority, beside signoff/houvex.toml"
 	@( status=0; for config in $(DRAWN_CONFIGS); do \
-	    signoff run -j 2 $$config > $(TEST_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; done; \
+	    nice -n 19 signoff run -j 2 $$config > $(TEST_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; done; \
 	    exit $$status ) & drawn=$$!; \
 	  signoff run signoff/houvex.toml > $(TEST_LOGS)/houvex.log 2>&1; whole=$$?; \
 	  wait $$drawn; blocks=$$?; \

@@ -496,9 +496,10 @@ the deck run by hand with signoff's start-up file) read 21.19, 25.34 and 20.69 p
 0.2 ns step and trtol 1, 24.44, 24.81 and 16.50 ps with 20 ps steps, 24.65, 24.99 and 16.52 ps with
 5 ps steps (sample 25 at 5 ps and the default trtol: 16.52 ps): the bench reads within 4.2 ps of the
 converged figure, under a tenth of the 100 ps limit. A 20 ps step would cost 33 s a run against 8 s.
-At the bench's setting sample 25 read 11.99 ps on the layout before the dummies and 20.69 ps after
-(a few aF apart); its converged figure on the earlier layout was not run. The row's worst over 30
-runs moved from 27.2 to 26.7 ps.
+At the bench's setting sample 25 read 11.99 ps on the layout before the dummies and 20.69 ps with
+the first, floating ones (a few aF apart); its converged figure on the earlier layout was not run.
+The row's worst over 30 runs read 27.2 ps before the dummies, 26.7 ps with the floating ones and
+29.3 ps with the ties.
 
 **unit_repeat missed in one mismatch run.** With the switches and the comparator extracted, CI's
 run 17 of the unit bench at ss_cold read the two readings of element 0 0.0322 % apart (limit

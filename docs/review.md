@@ -32,7 +32,7 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 
 | id | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| L1 | The simulator's tolerance, not mismatch, set the sub-millivolt figures | Tolerances set where each figure is read: the unit and inl benches without bypass after 3 us, a looser charge tolerance only over each code's edges, levels read 440 ns later; the cal and powerup benches with bypass and chgtol 1e-13 up to done and the residual read without bypass at reltol 1e-4; the unit run reads element 0 twice and the cal run reads the residual twice | rows unit_floor (at most 0.05 % at ss_cold), unit_repeat (at most 0.03 % in the 30 runs) and cal_repeat (at most 0.1 mV at every corner); recorded comparisons in docs/design-notes.md, section Numerical floor (unit at ss_cold, inl at tt, cal runs 22 and 3 at tt against reltol 1e-6: 0.003 and 0.002 mV, tone at tt against reltol 1e-5: 0.47 dB, and 1.79 dB once dac_switches and the comparator are drawn, over the floor and open in signoff/pending as tone-floor) | partly covered: in several of CI's 30 mismatch runs one decision lies within the simulator's error of its threshold and the loaded code follows the search's setting (runs 3, 4, 5 and 30 against reltol 1e-6; the default chgtol, which matched runs 4, 5 and 30, put CI over its budget and moved run 3), so the residual's floor is not shown in those runs (docs/design-notes.md, Open) |
+| L1 | The simulator's tolerance, not mismatch, set the sub-millivolt figures | Tolerances set where each figure is read: the unit and inl benches without bypass after 3 us, a looser charge tolerance only over each code's edges, levels read 440 ns later, element 0's two readings at reltol 1e-5; the tone bench with bypass at the default chgtol; the cal and powerup benches with bypass and chgtol 1e-13 up to done and the residual read without bypass at reltol 1e-4; the unit run reads element 0 twice and the cal run reads the residual twice | rows unit_floor (at most 0.05 % at ss_cold), unit_repeat (at most 0.03 % in the 30 runs) and cal_repeat (at most 0.1 mV at every corner); recorded comparisons in docs/design-notes.md, section Numerical floor (unit at ss_cold, inl at tt, cal runs 22 and 3 at tt against reltol 1e-6: 0.003 and 0.002 mV, tone at tt against reltol 1e-5: 0.47 dB, 1.79 dB once dac_switches and the comparator were drawn at chgtol 1e-13, 0.06 dB at the default chgtol that the bench now runs, with neighbouring settings within 0.53 dB; unit run 17 at ss_cold: element 0's readings at reltol 1e-5 read 0.0170 % against 0.0149 % with the whole run at 1e-5) | partly covered: in several of CI's 30 mismatch runs one decision lies within the simulator's error of its threshold and the loaded code follows the search's setting (runs 3, 4, 5 and 30 against reltol 1e-6; the default chgtol, which matched runs 4, 5 and 30, put CI over its budget and moved run 3), so the residual's floor is not shown in those runs (docs/design-notes.md, Open) |
 | L2 | The power-up sequence was not covered | The powerup bench: IREF ramps with the supply and reset is released as the ramp ends, the calibration logic acting | powerup bench, rows powerup_residual (at most 2 mV) and powerup_cycles (at most 160) at every corner; the sequence is stated in the README | covered |
 | L3 | Trim zero was half an LSB off | One more trim unit always steered to VGN behind a held-on switch the size of bit 0's | trim bench, row trim_zero (within +-0.05 LSB) at every corner | fixed |
 | L4 | Phase margin was measured at mid-scale only, with 20 fF for the comparator | The loop bench runs codes 16, 1 and 31, with the comparator subcircuit (its bias from IBCMP) as the outputs' load, and prints the worst | rows ota_pm and cmfb_pm at every corner, worst over the three codes | fixed |
