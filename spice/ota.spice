@@ -60,12 +60,23 @@ xmc4 CMR CMR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58
 
 * start-up
 * with the outputs low, x and the inputs sit near 0.2 V and the pair is off: nothing would pull
-* o1 down. while the output cm is below about 0.6 V, su pulls o1 down and the output pmos lift
-* the outputs; in operation su sits at 1 mV and the pull-downs are off
-xmd SU CMS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmu SU PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms1 O1P SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms2 O1N SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* o1 down. while the output cm is below xmd's threshold, xmu's current flows into xmsd and its
+* mirror pulls o1 down, so the output pmos lift the outputs; in operation xmd takes it all, su sits
+* under 50 mV and the pull-downs are off. below about 1.6 V at ss_cold the pair cannot carry the
+* loads with the output cm at vdd/2 (its tail, at 17 to 25 mV, is a resistor, so the pair's current
+* follows the input cm and with it the output cm through r2: a positive cm path stronger than the
+* cmfb); there the start-up holds the output cm, so it must be fast and its threshold high enough
+* threshold 0.77 V (ss_cold), 0.72 V (tt), 0.67 V (ff_hot): at 1.3 V, ss_cold the tail keeps 65 mV;
+* 75 mV under the lowest operating cm (0.847 V, ss_cold at 1.71 V)
+xmd SU CMS VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* about 10 uA from pb; short, for little drain capacitance on su
+xmu SU PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* su at 1/gm (14 kohm at 1.3 V, ss_cold), not 13 Mohm, whose 2 MHz pole set a 9 to 14 MHz limit cycle
+xmsd SU SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 8 times the diode: 80 uA each from the latched state, 1.4 times the 58 uA loads; short, for
+* little gate capacitance on su
+xms1 O1P SU VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xms2 O1N SU VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ota_core
 
 .subckt ota_sense VSS OUTP OUTN CMS
