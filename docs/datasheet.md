@@ -46,7 +46,7 @@ done still rises. The trim holds until the next reset.
 
 ## Results
 
-All figures are from the CI run on a clean clone of commit f58a3db (`bash .ci/run`, which runs `make
+All figures are from the CI run on a clean clone of commit 466e191 (`bash .ci/run`, which runs `make
 test` and with it `signoff run` on the whole circuit's configuration and on the three drawn blocks'),
 at tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.89 V, 85 C, low), and in the fixed-seed mismatch runs that each row names. The source column says
@@ -57,8 +57,8 @@ schematics.
 | parameter | condition | limit | value | source |
 |---|---|---|---|---|
 | in-band SNDR | -3 dBFS, 0.80 MHz, 2.5 MHz band, 2^14 samples, 30 mismatch runs at each corner | at least 57 dB | 61.2 dB worst (ff_hot, run 18) | model |
-| in-band SNDR | -3 dBFS, 0.80 MHz, 1024 samples, trim at its zero code, no mismatch | at least 59 dB at tt, 57 dB at every corner | 61.0 dB at tt, 61.7 dB at ff_hot, 62.4 dB at ss_cold, at the bench's simulator setting, which reads low: 62.8 dB at tt at reltol 1e-5 without bypass | transistors, three blocks extracted |
-| harmonics | as above, tt | | H2 -70.0 dBc, H3 -68.6 dBc | transistors, three blocks extracted |
+| in-band SNDR | -3 dBFS, 0.80 MHz, 1024 samples, trim at its zero code, no mismatch | at least 59 dB at tt, 57 dB at every corner | 62.95 dB at tt, 62.51 dB at ff_hot, 63.27 dB at ss_cold (the bench's setting read 62.74 dB at tt where reltol 1e-5 without bypass read 62.80 dB) | transistors, three blocks extracted |
+| harmonics | as above, tt | | H2 -70.0 dBc, H3 -71.8 dBc | transistors, three blocks extracted |
 | mismatch share of the in-band error | 30 mismatch runs at each corner | | -76.0 dBc worst | model |
 | noise share of the in-band error | .noise of the filter and its sources, an estimate | | -74.0 dBc worst (23.3 to 24.4 uV rms in band) | model |
 | DC shift during a tone | against mid-scale | | 0.025 mV at most | model |
@@ -66,19 +66,19 @@ schematics.
 | INL | 33 static codes | at most 0.25 LSB at tt, 0.5 LSB at every corner | 0.00096 LSB at tt, 0.0051 LSB worst | transistors, three blocks extracted |
 | LSB | one level, differential | | 31.2 mV at tt (27.5 to 34.5 mV over the corners) | transistors, three blocks extracted |
 | unit current spread | 30 mismatch runs at ss_cold | at most 0.5 % | 0.285 % (whole circuit), 0.279 % (array alone) | transistors, three blocks extracted |
-| switching instants | the 32 elements, mid-scale edges, 30 mismatch runs at ss_cold | | 27.2 ps spread | transistors, switches extracted alone |
-| residual output offset after calibration | every corner, and 30 mismatch runs at tt | at most 2 mV | 0.647 mV at the corners, 0.538 mV in the mismatch runs | transistors, three blocks extracted |
-| residual output offset, power-up sequence | IREF ramping with the supply, reset released as the ramp ends | at most 2 mV | 0.032 mV | transistors, three blocks extracted |
-| offset before calibration | 30 mismatch runs at tt | | -1.75 to 2.29 mV | transistors, three blocks extracted |
+| switching instants | the 32 elements, mid-scale edges, 30 mismatch runs at ss_cold | | 29.3 ps spread | transistors, switches extracted alone |
+| residual output offset after calibration | every corner, and 30 mismatch runs at tt | at most 2 mV | 0.715 mV at the corners (ss_cold), 0.544 mV in the mismatch runs | transistors, three blocks extracted |
+| residual output offset, power-up sequence | IREF ramping with the supply, reset released as the ramp ends | at most 2 mV | 0.029 mV | transistors, three blocks extracted |
+| offset before calibration | 30 mismatch runs at tt | | -1.65 to 1.91 mV | transistors, three blocks extracted |
 | comparator offset | sigma of 30 mismatch runs at tt; the part the swap does not cancel | | 0.663 mV; 0.020 mV at most | transistors, comparator extracted |
 | calibration time | reset release to done | at most 160 cycles | 139 cycles | transistors and cal_ctrl |
 | trim range | half range at the filter's output, every corner | at least 14 mV | 18.5 mV worst (ff_hot), 17.4 mV at ff_hot, -40 C, 1.71 V | transistors, trim DAC in the filter |
-| power | tt, mid-scale | at most 8 mW | 4.35 mW | transistors, three blocks extracted |
-| amplifier phase margin | differential and common-mode loops, codes 1, 16 and 31 | at least 55 deg | 67.1 deg, 67.4 deg | transistors, three blocks extracted |
+| power | tt, mid-scale | at most 8 mW | 4.37 mW | transistors, three blocks extracted |
+| amplifier phase margin | differential and common-mode loops, codes 1, 16 and 31 | at least 55 deg | 67.1 deg, 67.2 deg | transistors, three blocks extracted |
 | calibration logic | self-checking bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus |
 | calibration logic, routed | sky130hd, 20 MHz, 5 % derate | 0 violations, slack at least 0 | 0 violations, slack 0.441 ns slow, 0.110 ns fast | OpenROAD |
 
-The residual stays above the 0.5 mV stretch in some runs (worst 0.647 mV, 4 of 33 runs over 0.5 mV),
+The residual stays above the 0.5 mV stretch in some runs (worst 0.715 mV, 6 of 33 runs over 0.5 mV),
 as a 6-bit trim with a rounded mean of two searches allows. In some mismatch runs one decision of the
 search lies within the simulator's error of its threshold, where the comparator's own noise decides
 it in silicon.

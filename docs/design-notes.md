@@ -552,6 +552,21 @@ file of their own.
 profile without the kit's start-up setting too); a cal run at tt went from about 195 s to 240 s and
 a mismatch run to 205 to 225 s on a machine with five runs at once (signoff's own runs).
 
+**A second round of cuts.** The profiles corrected above leave the transient itself as the cost:
+a mismatch cal run at tt (seed 22) spends 9.6 % of its Newton iterations on the ramp, 9.6 % up to
+reset, 64 % on the search and 17 % in the 0.7 us after done. Tried and dropped: device bypass for
+the first 0.3 us after done (144.7 s against 142.1 s, the residual the same to 0.00001 mV), vntol
+1e-5 with abstol 1e-11 and Gear integration on the cal deck to 5 us (no fewer iterations or time
+points); releasing reset sooner in the mismatch runs would move offset_before_mc's reading window.
+Cut: the cal and powerup benches read the residual from 0.25 us after done (in mismatch runs 3, 22
+and 30 the reading from 0.25 us and from 0.45 us agree within 0.0004 mV), a mismatch run ends 0.5 us
+after done instead of 0.7, a corner run 0.9 instead of 1.1, a powerup run 0.52 instead of 1.12. Added:
+the tone at the default charge tolerance, about a quarter more CPU a tone run (below), and element
+0's two unit readings at reltol 1e-5. make test now runs the drawn blocks' configurations at the
+lowest priority, so that they fill the cores the whole circuit leaves idle rather than slow the tone
+runs, which signoff starts last (it takes the runs in the order of the locked rows, the tone's after
+the 33 cal and 31 unit runs) and which set CI's time.
+
 **The tone bench's setting reads 1.8 dB low on the drawn blocks.** The tone bench without its
 search, at its own setting (device bypass, chgtol 1e-13), read 62.81 dB at tt (H2 -70.7, H3 -69.7 dBc)
 with dac_switches on its schematic stripped of its estimated wire loads, 61.44 dB with dac_switches
@@ -606,24 +621,29 @@ above 0.5 mV, the worst 1.06 mV (tt, run 30), within the 2 mV limit. The archite
 stretch to stay out of reach of a 6-bit trim with this search (design review R10); the model's own
 calibration ends at most 0.64 mV off in its 90 runs.
 
-**Common-mode ringing during a slow supply ramp at ss and -40 C.** In the start-up bench's 1 ms ramp both
-outputs swing together at 9 to 12 MHz between about 0.24 and 0.92 V for about 7 us (supply 1.42 V, ss_cold
-with nominal resistors) and 22 us (1.33 to 1.37 V, low resistors). It dies out and startup_cm holds, but it
-makes that crossing's run take 8.5 minutes. The cause is not confirmed; the start-up pull-down and the
-common-mode feedback running out of headroom at low supply are the first suspects. The loop bench at ss_cold, code 16, with the
-supply at 1.3, 1.4, 1.5 and 1.6 V: the common-mode loop's gain at 10 Hz is +34.2 and +32.8 dB with a
-phase of 180 degrees at 1.3 and 1.4 V, that is positive feedback around an unstable equilibrium
-(output common mode 0.62 V against 0.65 and 0.70 V aimed), -9.8 dB still of that sign at 1.5 V, and
-+22.6 dB of the right sign with 63 deg of margin at 1.6 V; the differential loop keeps 80 to 86 deg
-throughout. A limit cycle around the unstable point fits the 0.24 to 0.92 V swing; its 9 to 12 MHz is
-not a small-signal crossover. The common mode parks near the start-up detector's threshold of about
-0.6 V, so the start-up pull-down acting with the common-mode feedback out of headroom is the likely
-path; which one flips the sign is not isolated, and nothing is mended: it happens only below the
-supply's range and dies out before it (signoff/pending, cm-ringing-low-supply). `make startup-mc`
-runs the start-up bench (release from the held low state and the 1 ms ramp from zero) in 10 mismatch
-runs at ss_cold: every run starts, the output common mode 0.842 to 0.867 V at the end (row limit
-0.8 V), 86 to 120 s a run, 3.7 minutes on six cores (run of 7b5ef1e's circuit, both blocks
-extracted).
+**Common-mode ringing during a slow supply ramp at ss and -40 C.** In the start-up bench's 1 ms ramp
+both outputs swung together at 9 to 12 MHz between about 0.24 and 0.92 V for about 7 us (supply 1.42
+V, ss_cold with nominal resistors) and 22 us (1.33 to 1.37 V, low resistors). The loop bench at
+ss_cold, code 16, with the supply at 1.3, 1.4, 1.5 and 1.6 V found the common-mode loop's gain at 10
+Hz at +34.2 and +32.8 dB with a phase of 180 degrees at 1.3 and 1.4 V, positive feedback around an
+unstable equilibrium (output common mode 0.62 V), -9.8 dB of that sign at 1.5 V and a normal loop
+with 63 deg at 1.6 V. Cause: below about 1.6 V at ss_cold the input pair cannot carry the loads with
+the output common mode at half the supply; its tail, at 17 to 25 mV, acts as a resistor, so the
+pair's current follows the input common mode and with it the output's through R2, a positive
+common-mode path stronger than the common-mode feedback. There the start-up path holds the common
+mode, and its node SU sat on 13 Mohm with a 2 MHz pole, slow enough to close a 9 to 14 MHz limit
+cycle. Fix (spice/ota.spice): the start-up's current (about 10 uA from PB) goes into a diode and its
+mirror pulls O1P and O1N down, so SU sits at 1/gm (14 kohm at 1.3 V, ss_cold), and the detector's
+threshold rises to 0.77 V at ss_cold (0.72 V at tt, 0.67 V at ff_hot), 75 mV under the lowest
+operating common mode; in operation SU sits under 50 mV and the pull-downs are off. The loop bench
+at ss_cold with the supply at 1.3, 1.4, 1.5 and 1.6 V now holds the output common mode at 0.741,
+0.756, 0.768 and 0.787 V and finds no common-mode crossover at 1.3 to 1.5 V and 60.5 deg at 1.6 V
+(`signoff sim signoff/houvex.toml loop --corner ss_cold --at vdd=1.3,1.4,1.5,1.6`, read from its run
+logs); CI's rows with it: startup_cm 0.847 V, startup_cm_low_supply 0.861 V, common-mode margin 67.2
+deg worst, power 4.37 mW at tt. Not read yet: the slow ramp's waveform for ringing, and `make
+startup-mc` on this circuit (signoff/pending, cm-ringing-low-supply). `make startup-mc` on the
+circuit before the fix (10 mismatch runs at ss_cold, both blocks extracted, 7b5ef1e) started in
+every run, the output common mode 0.842 to 0.867 V at the end (row limit 0.8 V), 86 to 120 s a run.
 
 **A start-up mismatch run that does not finish.** With three mismatch runs at tt the start-up bench's
 second run passed signoff's 30-minute time-out, its ramp copy's supply between about 0.72 and 1.08 V. The
