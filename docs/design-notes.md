@@ -640,8 +640,13 @@ at ss_cold with the supply at 1.3, 1.4, 1.5 and 1.6 V now holds the output commo
 0.756, 0.768 and 0.787 V and finds no common-mode crossover at 1.3 to 1.5 V and 60.5 deg at 1.6 V
 (`signoff sim signoff/houvex.toml loop --corner ss_cold --at vdd=1.3,1.4,1.5,1.6`, read from its run
 logs); CI's rows with it: startup_cm 0.847 V, startup_cm_low_supply 0.861 V, common-mode margin 67.2
-deg worst, power 4.37 mW at tt. Not read yet: the slow ramp's waveform for ringing, and `make
-startup-mc` on this circuit (signoff/pending, cm-ringing-low-supply). `make startup-mc` on the
+deg worst, power 4.37 mW at tt. The start-up bench's 1 ms ramp at ss_cold (CI's deck of 466e191 run
+by hand with peak-to-peak readings added) now moves the output common mode from 0.738 to 0.762 V
+while the supply passes 1.28 to 1.45 V, its least at the window's start and its most at its end
+(25 mV peak to peak, against the 0.24 to 0.92 V ringing before), 35 mV from 1.03 to 1.28 V and 85 mV
+from 1.45 to 1.71 V as it rises to 0.847 V; the run took 84 s in CI against about 8.5 minutes with
+the ringing. Not run yet: the low-resistor case (22 us of ringing before) and `make startup-mc` on
+this circuit (signoff/pending, cm-ringing-low-supply). `make startup-mc` on the
 circuit before the fix (10 mismatch runs at ss_cold, both blocks extracted, 7b5ef1e) started in
 every run, the output common mode 0.842 to 0.867 V at the end (row limit 0.8 V), 86 to 120 s a run.
 
