@@ -644,8 +644,7 @@ deg worst, power 4.37 mW at tt. The start-up bench's 1 ms ramp at ss_cold (CI's 
 by hand with peak-to-peak readings added) now moves the output common mode from 0.738 to 0.762 V
 while the supply passes 1.28 to 1.45 V, its least at the window's start and its most at its end
 (25 mV peak to peak, against the 0.24 to 0.92 V ringing before), 35 mV from 1.03 to 1.28 V and 85 mV
-from 1.45 to 1.71 V as it rises to 0.847 V; the run took 84 s in CI against about 8.5 minutes with
-the ringing. Not run yet: the low-resistor case (22 us of ringing before) and `make startup-mc` on
+from 1.45 to 1.71 V as it rises to 0.847 V (the run took 84 s in CI). Not run yet: the low-resistor case (22 us of ringing before) and `make startup-mc` on
 this circuit (signoff/pending, cm-ringing-low-supply). `make startup-mc` on the
 circuit before the fix (10 mismatch runs at ss_cold, both blocks extracted, 7b5ef1e) started in
 every run, the output common mode 0.842 to 0.867 V at the end (row limit 0.8 V), 86 to 120 s a run.
