@@ -5,7 +5,7 @@ CAL_CYCLES = 220
 
 include mk/setup.mk
 
-.PHONY: all patterns logic layout test main trim-edges startup-mc datasheet-plots clean
+.PHONY: all patterns logic layout test main trim-edges startup-mc switches-timing datasheet-plots clean
 
 all: tools patterns logic layout
 
@@ -94,6 +94,12 @@ trim-edges: all
 # mode rings during a slow supply ramp (docs/design-notes.md, Open)
 startup-mc: all
 	signoff sim signoff/houvex.toml startup --corner ss_cold --samples 10 --out build/startup-mc
+
+# recorded run: the drawn elements' setup and hold, the data edge swept about the clock's rising edge
+# at three corners; the front end's SDC takes its d constraints from it (docs/design-notes.md)
+switches-timing: layout
+	signoff sim signoff/dac_switches.toml switches_timing --corner ss_cold,tt,ff_hot \
+	  --at tdata=-0.6,-0.4,-0.3,-0.25,-0.2,-0.15,-0.1,0.2,0.3,0.35,0.4,0.45,0.5,0.6 --out build/switches-timing
 
 include mk/layout.mk
 include mk/crossings.mk

@@ -154,37 +154,33 @@ within 0.53 dB (docs/design-notes.md, The tone's charge tolerance).
 
 ![tone spectrum at typical](docs/tone_spectrum_tt.png)
 
-The final CI run, on a fresh clone of 466e191 with ../shared beside it and an empty HOME, ended
-SIGNOFF PASS on houvex and on the three drawn blocks, exit 0, in 49.3 minutes on 8 cores and 279.6
-CPU-minutes (user and system time of `.ci/run`). The machine was not quiet: another developer's
-simulations ran beside it throughout (a load of about 12 on the 8 cores, against 8 from CI alone),
-so both figures read high and neither budget is shown met; the run before it, with the same
-benches, as loaded, took 51.6 minutes and 306 CPU-minutes, and the last run on a quiet machine
-(35b14c0, before the cuts and additions below) 29.4 minutes and 212.8. The ledger of the final run,
+The final CI run, on a fresh clone of ac5b452 with ../shared beside it and an empty HOME, on a quiet
+machine, ended SIGNOFF PASS on houvex and on the three drawn blocks, exit 0, in 41.1 minutes on 8
+cores and 260.8 CPU-minutes (user and system time of `.ci/run`), against the budget of 30 minutes and
+200 CPU-minutes: ci-time stays in signoff/pending after three recorded attempts (docs/design-notes.md,
+Open). Its figures are those of the run of 466e191 above, to the last digit. The ledger of that run,
 from the run folders' own times (run.log less run.sp, summed over each bench's runs), in minutes:
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| houvex | cal | 33 | 158.6 |
-| houvex | tone | 3 | 63.1 |
-| houvex | unit | 31 | 44.8 |
-| houvex | powerup | 3 | 11.3 |
-| houvex | loop | 3 | 5.7 |
-| houvex | startup | 4 | 5.5 |
-| houvex | calpath, comparator_offset, comparator, skew, inl, trim | 3 to 30 each | 18.7 in all |
+| houvex | cal | 33 | 108.9 |
+| houvex | tone | 3 | 61.8 |
+| houvex | unit | 31 | 39.2 |
+| houvex | powerup | 3 | 8.8 |
+| houvex | startup | 4 | 5.2 |
+| houvex | loop | 3 | 4.1 |
+| houvex | skew, comparator_offset, inl, calpath, comparator, trim | 3 to 30 each | 14.9 in all |
 | houvex | model (90 runs), agree, logic, flow | command benches | not in the run folders' times |
-| dac_switches | switches, and DRC, LVS, extraction, fault | 30 | 4.6, and 0.2 |
-| comparator | comparator_offset, and DRC, LVS, extraction | 30 | 80.1, most of it waiting at the lowest priority (4.5 to 5.9 in earlier runs), and 0.1 |
-| dac_array | array, and DRC, LVS, extraction, fault | 30 | 0.5, and 0.2 |
+| dac_switches | switches, and DRC, LVS, extraction, fault | 30 | 5.3, and 0.3 |
+| comparator | comparator_offset, and DRC, LVS, extraction | 30 | 57.3, most of it waiting at the lowest priority, and 0.1 |
+| dac_array | array, and DRC, LVS, extraction, fault | 30 | 0.3, and 0.4 |
 
-Since 35b14c0 the mismatch cal runs end 0.5 us after done instead of 0.7 and the corner and powerup
-runs sooner, the tone runs at the default charge tolerance (about a quarter more CPU a run), and
-element 0's two unit readings are tighter. Signoff starts the three tone runs last, after the 33 cal
-and 31 unit runs, so they set CI's time; the drawn blocks' configurations now run at the lowest
-priority beside the whole circuit's. The profiles that had put 20 to 40 s of netlist expansion into
-every whole-circuit run were made without the kit's start-up setting: with it a run pays about 3 s.
-The budget stands in signoff/pending (ci-time), with the analysis in docs/design-notes.md (CI budget
-with drawn blocks).
+Against the quiet run of 35b14c0 (29.4 minutes, 212.8 CPU-minutes; tone 36.2, unit 23.6, cal 104.1)
+the tone at the default charge tolerance and element 0's unit readings at reltol 1e-5, which the
+tone's and unit_repeat's floors need, added 41 of those minutes. Signoff starts the three tone runs
+after the 33 cal, 31 unit and 3 inl runs, about 18 minutes in, and with eight runs at once each takes
+20.6 minutes (893 s alone), so they set CI's time; eight runs at once also cost more CPU each (one
+unit run took 52 s alone and 85 s in CI).
 
 ## Use
 

@@ -40,6 +40,11 @@ mid-scale until done rises.
 4. done rises 139 clock cycles after the release (6.95 us at 20 MHz; the specification's limit is
    160). The modulator then leaves mid-scale.
 
+A slow supply ramp (1 ms, ss_cold, 10 mismatch runs of `make startup-mc`, their waveforms read by
+hand): below the supply range the outputs' common mode may sit at VSS until the supply reaches 1.17
+to 1.48 V (five of the ten runs); every run is at its level before 1.5 V and none rings from 1.6 V
+on. Release reset only once VDD is inside 1.71 to 1.89 V (docs/design-notes.md, Open).
+
 sat is raised when either search ends at a range edge (code 0 or 63): the offset then exceeds the
 trim's range of at least 14 mV each side, and the loaded code is the nearest the trim can reach.
 done still rises. The trim holds until the next reset.

@@ -517,6 +517,18 @@ apart. Fix: element 0's two readings, the first and the last, run at reltol 1e-5
 change of that element's level over 16 us in that draw (its cascode drain 18 uV higher at the end,
 VBN 1 uV), is within the limit; its cause is not found.
 
+**The elements' setup and hold.** `make switches-timing` (benches/switches_timing.sp on the extracted
+dac_switches alone, as the switches bench holds it) takes mid-scale's first half on one clock edge and
+moves all 32 data lines to the other half at tdata about the next rising edge, both at the kit
+buffers' inputs, and counts at the ports S<k> the elements that took the new word. Without mismatch
+(the target's sweep run by hand on this tree, 14 points at each corner): every element takes the new
+word with the data 0.3 ns before the edge at ss_cold, 0.15 ns at tt and 0.1 ns (the nearest point
+swept) at ff_hot, and keeps the old one with the data 0.4 ns after it at ss_cold, 0.35 ns at tt and
+0.3 ns at ff_hot; between those the elements part 16 and 16 by the direction of their data. The
+front end launches d on the falling edge, 25 ns from either capturing edge, and its SDC asks for
+0.5 ns of setup and 0.6 ns of hold at the elements (the worst figures above with 0.2 ns for mismatch
+and wiring).
+
 ## CI budget with drawn blocks
 
 **Where a calibration run's time goes.** One cal run at tt, profiled with ngspice's rusage after each
@@ -621,7 +633,7 @@ above 0.5 mV, the worst 1.06 mV (tt, run 30), within the 2 mV limit. The archite
 stretch to stay out of reach of a 6-bit trim with this search (design review R10); the model's own
 calibration ends at most 0.64 mV off in its 90 runs.
 
-**Common-mode ringing during a slow supply ramp at ss and -40 C.** In the start-up bench's 1 ms ramp
+**Common-mode ringing during a slow supply ramp at ss and -40 C (explained and mended).** In the start-up bench's 1 ms ramp
 both outputs swung together at 9 to 12 MHz between about 0.24 and 0.92 V for about 7 us (supply 1.42
 V, ss_cold with nominal resistors) and 22 us (1.33 to 1.37 V, low resistors). The loop bench at
 ss_cold, code 16, with the supply at 1.3, 1.4, 1.5 and 1.6 V found the common-mode loop's gain at 10
@@ -644,10 +656,28 @@ deg worst, power 4.37 mW at tt. The start-up bench's 1 ms ramp at ss_cold (CI's 
 by hand with peak-to-peak readings added) now moves the output common mode from 0.738 to 0.762 V
 while the supply passes 1.28 to 1.45 V, its least at the window's start and its most at its end
 (25 mV peak to peak, against the 0.24 to 0.92 V ringing before), 35 mV from 1.03 to 1.28 V and 85 mV
-from 1.45 to 1.71 V as it rises to 0.847 V (the run took 84 s in CI). Not run yet: the low-resistor case (22 us of ringing before) and `make startup-mc` on
-this circuit (signoff/pending, cm-ringing-low-supply). `make startup-mc` on the
-circuit before the fix (10 mismatch runs at ss_cold, both blocks extracted, 7b5ef1e) started in
-every run, the output common mode 0.842 to 0.867 V at the end (row limit 0.8 V), 86 to 120 s a run.
+from 1.45 to 1.71 V as it rises to 0.847 V (the run took 84 s in CI).
+
+The same deck with low resistors and capacitors (ss, 1.71 V, -40 C, the case that rang for 22 us
+before; run by hand in a clean folder with signoff's start-up file, 75 s) moves the output common
+mode from 0.720 V at 1.03 V of supply to 0.745 V at 1.28 V, 0.764 V at 1.45 V and 0.850 V at 1.71 V
+without one reversal above 1.0 V; its one dip, 53 mV and smooth, lies at 0.70 to 0.80 V of supply as
+the devices turn on. `make startup-mc` on this circuit (10 mismatch runs at ss_cold, CI's tree of
+ac5b452, 1,165 CPU-seconds in all on two cores) ends every run at 0.842 to 0.853 V (row limit 0.8 V).
+Its waveforms, written by the same decks with the ramp copy's common mode added to the record and
+run again by hand: above 1.6 V of supply no run moves more than 1.3 mV about its trend and none
+reverses. Five runs never fall to VSS and rise monotonically through 1.28 to 1.45 V (0.736 to 0.778
+V). In the other five (samples 2, 3, 5, 6 and 9) the output common mode falls to about 15 mV, at VSS,
+when the supply passes 0.95 to 1.02 V, stays there, and returns to its level when it reaches 1.17,
+1.22, 1.44, 1.38 and 1.48 V, within 1 to 2 us and with a few reversals on the way up; samples 2 and 3
+are back before 1.28 V and rise monotonically from there, and sample 3 moves 5.8 mV about its trend
+at 1.58 V. That is a second state of
+the amplifier below the supply's range: the outputs held low until the start-up detector, whose
+threshold sits 75 mV under the operating common mode, trips as the pair gains headroom. No run rings
+within the specification's 1.71 to 1.89 V, and every run is at its level before 1.5 V. The ramp
+bench's steps are at most 1 us, so a ringing at 10 MHz is seen only through the step control, which
+shortened the steps to 0.3 us at each jump and nowhere else. What a radio team needs from this is in
+the datasheet (power-up): at ss_cold the outputs' common mode is valid from about 1.5 V of supply.
 
 **A start-up mismatch run that does not finish.** With three mismatch runs at tt the start-up bench's
 second run passed signoff's 30-minute time-out, its ramp copy's supply between about 0.72 and 1.08 V. The
@@ -678,10 +708,24 @@ In run 30 the filter output at the first strobe of each search (trim code 32) re
 the two settings decide both first comparisons the opposite way: both sit within those amounts of
 the comparator's threshold, inside its own noise (both runs' waveforms compared strobe by strobe).
 
-**CI over its time budget.** CI on a clean clone of 0105c0a took 37.4 minutes and 242 CPU-minutes.
-The 33 calibration runs alone took 135 CPU-minutes against 93 for the same decks and the same
-results in the run of e408f3f, so the machine ran about 45 % slower, but with the model (8
-CPU-minutes), agree (2.4) and the flow (3) added the budget is not shown met. The three tone runs
-(45 CPU-minutes, each about 15 minutes) start late in signoff's order and set the wall time; the
-calibration's 30 mismatch runs set the CPU time. Left to do: a tone bench that does not search again
-where the cal rows cover the calibration, and a shorter reading after done in the mismatch runs.
+**CI over its time budget (three attempts, unmet).** CI on a fresh clone of ac5b452 with an empty
+HOME on a quiet machine (nothing else running but the drawn blocks' own configurations) took 41.1
+minutes on 8 cores and 260.8 CPU-minutes (user and system of `.ci/run`), against 30 and 200; every
+configuration ended SIGNOFF PASS. The attempts: (1) the cuts of 0c42ca8 (one reading after done in
+the mismatch runs, no record, no search in the tone) took 40f0ba4's 34.3 minutes and 227.7 to 29.4
+and 212.8 (35b14c0); (2) the cuts of d165915 (the mismatch readings from 0.25 us after done, the runs
+ending sooner) came with two settings that the floors needed, the tone at the default charge
+tolerance (its figure read 1.8 dB low at chgtol 1e-13) and element 0's two unit readings at reltol
+1e-5 (unit_repeat read 0.0322 % at the default against its 0.03 % limit), and the quiet run of
+ac5b452 shows what they cost: the tone runs 36.2 to 61.8 minutes, the unit runs 23.6 to 39.2, the
+cal runs 104.1 to 108.9; (3) element 0's readings at reltol 1e-5 for their last 150 ns only (run 17
+at ss_cold by hand, CI's deck) read 0.0255 % against 0.0170 % and took 59.5 s against 52.4 s: no
+gain. Analysis: signoff starts runs in the order of the locked rows, so the three tone runs start
+after the 33 cal, 31 unit and 3 inl runs, 18 minutes into the run, and take 20.6 minutes each with
+eight runs at once (the same deck alone took 893 s): wall time is about 18 + 21 minutes whatever the
+other benches do. Eight runs at once also cost more CPU each: run 17's unit deck took 52 s alone and
+85 s in CI, so the 260.8 CPU-minutes are about 170 of single-run time. To meet 30 minutes the
+pre-tone runs would have to fall to about 96 CPU-minutes or the tone to under 10 minutes, and to meet
+200 CPU-minutes about a quarter of all runs would have to go; no row, sample count or floor-bearing
+setting may be cut, and the remaining knobs (the tone's 60 held words, the ramp's tolerance) are
+worth under 2 % each. It stays in signoff/pending (ci-time) with this figure.

@@ -51,10 +51,10 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 | M1 | The review table described a bias mirror that the netlist no longer has | L9 above now says what spice/bias_mirror.spice holds: an uncascoded lvt PMOS leg at l = 8 um and no start-up follower | this table read against spice/bias_mirror.spice | fixed |
 | M2 | The loop bench depended on Newton from starting points inside the switches and the comparator | The loop bench holds each element's slave output S<k> (a port of dac_switches) with a source in the element's state, the clock low; it reads the code back from the currents at the switches' ports IOP and ION and voids a run whose code or data differ; no starting point lies inside the switches or the comparator (its preamplifier's starting points sit on its ports PA and PB, refreshed from each code's first operating point, which was what failed at the crossing) | rows ota_pm, cmfb_pm and bias_ibota at every corner with both blocks extracted; the crossing ss, 1.71 V, -40 C with low resistors and capacitors run by `signoff sim signoff/crossings/houvex.toml loop --corner ss_low_rc`: 70.7 deg, 68.3 deg, 19.90 uA (the pending row removed) | fixed |
 | M3 | The trim bench's range read 13 % low | The trim bench runs the trim DAC in the real filter (amplifier, load, the array at mid-scale as two 320 uA sinks) and reads all 64 codes at the differential output against the trim DAC's bias off; it prints the transresistance rtrim_ohm (1778 Ohm at tt against 1562 for R2 + R3) | rows trim_range, trim_range_cold_low_res and trim_zero on the output-referred figure; the planted fault trim_msb_short still fails trim_zero (-10.7 LSB) | fixed |
-| M4 | Start-up at low supply was not understood | Explained and mended: below about 1.6 V at ss_cold the input pair cannot carry the loads and its current follows the input common mode, a positive common-mode path stronger than the common-mode feedback (the loop bench found +34 and +33 dB of that sign at 1.3 and 1.4 V), and the start-up node on 13 Mohm closed a 9 to 14 MHz limit cycle; the start-up's current now goes through a diode and its mirror (SU at 1/gm) with its threshold raised to 0.77 V at ss_cold | `signoff sim signoff/houvex.toml loop --corner ss_cold --at vdd=1.3,1.4,1.5,1.6`: output common mode 0.741 to 0.787 V, no common-mode crossover below 1.6 V, 60.5 deg at 1.6 V; rows startup_cm, startup_cm_low_supply and the common-mode margin in CI of 466e191 ; the start-up bench's 1 ms ramp at ss_cold read by hand: 25 mV of common-mode movement over 1.28 to 1.45 V, no ringing | partly covered: the low-resistor ramp and make startup-mc not run on this circuit (signoff/pending, cm-ringing-low-supply) |
+| M4 | Start-up at low supply was not understood | Explained and mended: below about 1.6 V at ss_cold the input pair cannot carry the loads and its current follows the input common mode, a positive common-mode path stronger than the common-mode feedback (the loop bench found +34 and +33 dB of that sign at 1.3 and 1.4 V), and the start-up node on 13 Mohm closed a 9 to 14 MHz limit cycle; the start-up's current now goes through a diode and its mirror (SU at 1/gm) with its threshold raised to 0.77 V at ss_cold | `signoff sim signoff/houvex.toml loop --corner ss_cold --at vdd=1.3,1.4,1.5,1.6`: output common mode 0.741 to 0.787 V, no common-mode crossover below 1.6 V, 60.5 deg at 1.6 V; rows startup_cm, startup_cm_low_supply and the common-mode margin in CI of 466e191 ; the start-up bench's 1 ms ramp at ss_cold read by hand: 25 mV of common-mode movement over 1.28 to 1.45 V, no ringing; the same ramp with low resistors and capacitors read by hand: monotonic from 1.0 V of supply, 0.720 to 0.850 V; `make startup-mc` (10 mismatch runs at ss_cold, ac5b452): every run ends at 0.842 to 0.853 V, and their waveforms read by hand show no ringing from 1.6 V on, five runs held at VSS below the supply range until 1.17 to 1.48 V (docs/design-notes.md, Open) | covered |
 | M5 | The main job gave no sign of life | `make main` says what it runs and how long it takes before it starts, and prints the tone deck's progress line every 5 us of circuit time while the run goes on | `make main` on a fresh clone of 33d9ab8 with an empty HOME, beside a CI run: it made build/venv, said what it runs and how long, printed a progress line every 5 us of circuit time, and wrote the spectrum (61.0 dB) after 22.9 minutes (16.7 CPU-minutes) | fixed |
 | M6 | The model misses the circuit's dynamic error | not built here: the model's transition term comes with the front end in RTL | none yet | open |
-| M7 | CI was over its budget, and each drawn block adds to it | Where a run's time goes was measured first; the first profiles (22 s of netlist expansion a cal run, 41 % more device evaluation with the logic) were made without the kit's start-up setting, and with it a run pays about 3 s before its first time point and the logic costs nothing measurable, so the cost is the transient itself (a mismatch cal run: 64 % of its iterations in the search). Cut what no row reads: the 30 mismatch cal runs end after one four-period reading, read from 0.25 us after done and end 0.5 us after it (the repeat and the power are read at the corners); the powerup runs read the same way; the tone bench runs without the search. The drawn blocks' configurations run at the lowest priority beside the whole circuit's. No row, sample count or judged tolerance was cut; the tone's charge tolerance and element 0's unit readings were tightened for their floors | CI on a clean clone of 466e191 with an empty HOME: 49.3 minutes on 8 cores, 279.6 CPU-minutes with another developer's runs beside it; 35b14c0 on a quiet machine: 29.4 minutes, 212.8 CPU-minutes; the ledger in the README | not met (signoff/pending, ci-time) |
+| M7 | CI was over its budget, and each drawn block adds to it | Where a run's time goes was measured first; the first profiles (22 s of netlist expansion a cal run, 41 % more device evaluation with the logic) were made without the kit's start-up setting, and with it a run pays about 3 s before its first time point and the logic costs nothing measurable, so the cost is the transient itself (a mismatch cal run: 64 % of its iterations in the search). Cut what no row reads: the 30 mismatch cal runs end after one four-period reading, read from 0.25 us after done and end 0.5 us after it (the repeat and the power are read at the corners); the powerup runs read the same way; the tone bench runs without the search. The drawn blocks' configurations run at the lowest priority beside the whole circuit's. No row, sample count or judged tolerance was cut; the tone's charge tolerance and element 0's unit readings were tightened for their floors | CI on a fresh clone of ac5b452 with an empty HOME on a quiet machine: 41.1 minutes on 8 cores, 260.8 CPU-minutes; 35b14c0: 29.4 minutes, 212.8 CPU-minutes; three recorded attempts and the analysis in docs/design-notes.md (Open); the ledger in the README | not met after three attempts (signoff/pending, ci-time) |
 | M8 | The transistors' residual is wider than the search's arithmetic and than the model's calibration | not built here: the strobe-by-strobe comparison and the digital half step come later | none yet | open |
 
 ## Review of the plan beyond the specification
