@@ -33,6 +33,7 @@ $(PATTERNS)/skew.inc: python/houvex/patterns.py python/houvex/dwa.py | $(VENV_DO
 	PYTHONPATH=python $(PYTHON) -m houvex.patterns midscale --cycles 8 --skew 20000 --out $@
 
 include mk/logic.mk
+include mk/rtl.mk
 
 logic: build/rtl/cal_ctrl.vvp
 
@@ -104,3 +105,5 @@ switches-timing: layout
 include mk/layout.mk
 include mk/crossings.mk
 include mk/flow.mk
+# the model's output spectrum and the filtering after the DAC (make model-spectrum)
+include mk/model.mk

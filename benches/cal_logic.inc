@@ -8,8 +8,13 @@ Acal_in [cal_clk_a cal_rstn_a cal_cmp_a] [cal_clk cal_rstn cal_cmp] cal_adc
 * one threshold, so a slow edge never reaches the logic as unknown
 .model cal_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
+* cal_req held low by a digital pull-down: a deck that requests a recalibration drives the node
+* cal_req through its own kit buffer and bridge, whose strong level overrides the pull-down's
+Acal_req_low cal_req cal_req_low
+.model cal_req_low d_pulldown
+
 * ports in declaration order, vectors most significant bit first
-Acal [cal_clk cal_rstn cal_cmp]
+Acal [cal_clk cal_rstn cal_req cal_cmp]
 + [cal_trim5 cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_swap cal_strobe cal_done cal_sat]
 + cal_ctrl_vvp
 .model cal_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl.vvp"] delay=100p

@@ -110,9 +110,17 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   print unit$k
 end
 
-* the output at each of the 64 trim codes
-dc vcode 0 63 1
-wrdata trim.txt v(outp) - v(outn)
+* the output at trim code 0 and at each bit alone: the trim currents sum into the virtual grounds, so
+* the 64 levels are code 0's plus the bits' steps (houvex.model.trim_levels). At tt the sum is within
+* 0.14 uV of a 64-code sweep, which took 4.1 s against 0.7 s for these eight points; code 63 is read
+* too, so that each run shows the sum's own error
+foreach c 0 1 2 4 8 16 32 63
+  alter vcode dc = $c
+  op
+  let level = v(outp) - v(outn)
+  echo "trim_level$c = $&level"
+end
+alter vcode dc = 32
 
 * the response to the differential current at trim code 32
 ac dec 20 10 40meg

@@ -1,14 +1,15 @@
 export HOUVEX_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export HOUVEX_ROOT := $(abspath $(HOUVEX_FLOW)/..)
 
-export DESIGN_NAME = cal_ctrl
+export DESIGN_NAME = houvex_digital
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(HOUVEX_ROOT)/rtl/cal_ctrl.sv
+export VERILOG_FILES = $(HOUVEX_ROOT)/rtl/houvex_digital.sv $(HOUVEX_ROOT)/rtl/modulator.sv \
+  $(HOUVEX_ROOT)/rtl/dwa.sv $(HOUVEX_ROOT)/rtl/cal_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(HOUVEX_FLOW)/constraint.sdc
 # SDC_FILE is unset by the time POST_CTS_TCL runs
-export CAL_SDC = $(HOUVEX_FLOW)/constraint.sdc
+export HOUVEX_SDC = $(HOUVEX_FLOW)/constraint.sdc
 # abc's delay target is in ps; read from the SDC it would take 50 ns as 50 ps
 export ABC_CLOCK_PERIOD_IN_PS = 50000
 
@@ -29,3 +30,7 @@ export TNS_END_PERCENT = 100
 # port budgets follow the built tree: the SDC is read again after it
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HOUVEX_FLOW)/post_cts.tcl
+
+# pins at least four tracks apart: at the default spacing the router ended with 12 met3 spacing
+# violations that its iterations could not clear, with 63 pins on the die's edges
+export PLACE_PINS_ARGS = -min_distance 4 -min_distance_in_tracks

@@ -20,8 +20,8 @@ if ! "${orfs[@]}" finish > flow.log 2>&1; then
   echo "error: the flow failed; see $work/flow.log" >&2
   exit 1
 fi
-results=$work/results/sky130hd/cal_ctrl/base
-logs=$work/logs/sky130hd/cal_ctrl/base
+results=$work/results/sky130hd/houvex_digital/base
+logs=$work/logs/sky130hd/houvex_digital/base
 for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.log"; do
   [ -s "$file" ] || { echo "error: $file is missing" >&2; exit 1; }
 done
@@ -30,7 +30,7 @@ done
 drc=$(sed -n 's/.*Number of violations = \([0-9]\+\)\.\?$/\1/p' "$logs/5_2_route.log" | tail -n 1)
 antenna=$(sed -n 's/.*ANT-0002\] Found \([0-9]\+\) net violations\.$/\1/p' "$logs/5_2_route.log" | tail -n 1)
 [ -n "$drc" ] && [ -n "$antenna" ] || { echo "error: no violation or antenna count in $logs/5_2_route.log" >&2; exit 1; }
-report=$work/reports/sky130hd/cal_ctrl/base/5_route_drc.rpt
+report=$work/reports/sky130hd/houvex_digital/base/5_route_drc.rpt
 [ -f "$report" ] || { echo "error: $report is missing" >&2; exit 1; }
 listed=$(grep -c 'violation type' "$report" || true)
 [ "$listed" -eq "$drc" ] || { echo "error: the router counted $drc violations and its report lists $listed" >&2; exit 1; }
@@ -44,7 +44,7 @@ for name in slow fast; do
   corner_libs=$(sed -n "s/^${name^^}_LIB_FILES: //p" <<< "$libs")
   [ -n "$corner_libs" ] || { echo "error: the flow has no ${name^^}_LIB_FILES" >&2; exit 1; }
   log=$work/slack_$name.log
-  if ! RESULTS_DIR="$results" CAL_SDC="$here/constraint.sdc" CORNER_LIBS="$corner_libs" \
+  if ! RESULTS_DIR="$results" HOUVEX_SDC="$here/constraint.sdc" CORNER_LIBS="$corner_libs" \
       openroad -no_init -exit -threads 1 "$here/slack.tcl" > "$log" 2>&1; then
     echo "error: timing at $name failed; see $log" >&2
     exit 1
@@ -59,4 +59,16 @@ for name in slow fast; do
   echo "setup_slack_${name}_ns = $setup"
   echo "hold_slack_${name}_ns = $hold"
   echo "slack_${name}_ns = $(awk -v s="$setup" -v h="$hold" 'BEGIN { print (s < h) ? s : h }')"
+done
+
+# the block's area and cell count from the routed database; each must be printed
+log=$work/area.log
+if ! RESULTS_DIR="$results" openroad -no_init -exit -threads 1 "$here/area.tcl" > "$log" 2>&1; then
+  echo "error: the area report failed; see $log" >&2
+  exit 1
+fi
+for name in area_um2 core_um2 cell_area_um2 cells; do
+  value=$(sed -n "s/^$name = \([0-9.]\+\)$/\1/p" "$log")
+  [ -n "$value" ] || { echo "error: no $name in $log" >&2; exit 1; }
+  echo "$name = $value"
 done

@@ -3,7 +3,7 @@ foreach lib $::env(CORNER_LIBS) { read_liberty $lib }
 read_db $::env(RESULTS_DIR)/6_final.odb
 read_spef $::env(RESULTS_DIR)/6_final.spef
 set ::clock_tree_built 1
-source $::env(CAL_SDC)
+source $::env(HOUVEX_SDC)
 # a load set after the parasitics is timed wrongly until they are read again
 read_spef $::env(RESULTS_DIR)/6_final.spef
 puts "check_setup begins"

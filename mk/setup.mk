@@ -5,7 +5,7 @@ VENV_DONE = $(VENV)/.installed
 PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-TOOLS = ngspice iverilog vvp signoff klayout magic netgen
+TOOLS = ngspice iverilog vvp verilator signoff klayout magic netgen
 
 .PHONY: tools venv
 tools:

@@ -3,6 +3,7 @@
 module cal_ctrl (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       cal_req,
     input  logic       cmp,
     output logic [5:0] trim,
     output logic       swap,
@@ -12,7 +13,8 @@ module cal_ctrl (
 );
 
     localparam logic [5:0] MID_CODE    = 6'd32;
-    localparam logic [4:0] WAIT_CYCLES = 5'd16;
+    // the start's own edge is the first of the 16 waiting cycles
+    localparam logic [4:0] WAIT_LAST   = 5'd15;
     localparam logic [4:0] STROBE_STEP = 5'd7;
     localparam logic [4:0] DECIDE_STEP = 5'd8;
     localparam logic [4:0] NEXT_STEP   = 5'd9;
@@ -38,23 +40,56 @@ module cal_ctrl (
         end
     end
 
+    // request synchroniser (two flops) and the last synchronised value for its rising edge;
+    // released is high from the first edge after reset's release
+    logic req_meta, req_sync, req_last, released;
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            req_meta <= 1'b0;
+            req_sync <= 1'b0;
+            req_last <= 1'b0;
+            released <= 1'b0;
+        end else begin
+            req_meta <= cal_req;
+            req_sync <= req_meta;
+            req_last <= req_sync;
+            released <= 1'b1;
+        end
+    end
+
     state_t     state;
     logic [4:0] step;
     logic [2:0] bit_index;
     logic [5:0] code;
     logic [5:0] result_a;
 
+    // One synchronous start for reset's release and for a request. Both are counted alike: rst_n
+    // (or cal_req) rises between edges; edge 1 is the first rising edge after it; edge 2 releases
+    // the reset synchroniser (or raises req_sync); edge 3 is the start, where done falls after a
+    // request; done rises on edge 139. A request is judged at its start's edge: taken if done is
+    // high there (so also one raised in the two cycles before done's edge), dropped otherwise and
+    // not kept for later, so a request made during a calibration is ignored and one held high
+    // recalibrates once. Reset holds every register at the start's values and the start loads
+    // them again, so a recalibration waits, searches A with SWAP low, idles a cycle and searches
+    // B as after reset, whatever the last calibration left. The trim code is mid code 32 from
+    // the start, as from reset: it is search A's first trial code, so the 16-cycle wait is also
+    // that trial's settling, and no search starts from the code that the last one loaded.
+    logic start;
+
+    assign start = !released || (req_sync && !req_last && done);
+
     // a high comparator output means the output is too positive; with the
     // inputs swapped its answer is inverted
     logic       too_positive;
     logic [5:0] bit_mask;
     logic [5:0] resolved;
-    logic [6:0] sum;
+    logic [5:0] mean;
 
     assign too_positive = cmp ^ swap;
     assign bit_mask     = 6'd1 << bit_index;
     assign resolved     = too_positive ? (code & ~bit_mask) : code;
-    assign sum          = {1'b0, result_a} + {1'b0, resolved} + 7'd1;
+    assign mean         = 6'((7'(result_a) + 7'(resolved) + 7'd1) >> 1);
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
@@ -68,10 +103,22 @@ module cal_ctrl (
             strobe    <= 1'b0;
             done      <= 1'b0;
             sat       <= 1'b0;
+        end else if (start) begin
+            // the values that reset holds, every register
+            state     <= WAIT;
+            step      <= '0;
+            bit_index <= 3'd5;
+            code      <= MID_CODE;
+            result_a  <= '0;
+            trim      <= MID_CODE;
+            swap      <= 1'b0;
+            strobe    <= 1'b0;
+            done      <= 1'b0;
+            sat       <= 1'b0;
         end else begin
             case (state)
                 WAIT: begin
-                    if (step == WAIT_CYCLES) begin
+                    if (step == WAIT_LAST) begin
                         state <= SEARCH_A;
                         step  <= '0;
                     end else begin
@@ -93,7 +140,7 @@ module cal_ctrl (
                         // the last decision of search B loads the mean at once
                         if (state == SEARCH_B && bit_index == 3'd0) begin
                             state <= FINISHED;
-                            trim  <= sum[6:1];
+                            trim  <= mean;
                             done  <= 1'b1;
                             sat   <= (result_a == 6'd0) || (result_a == 6'd63) ||
                                      (resolved == 6'd0) || (resolved == 6'd63);
@@ -123,6 +170,7 @@ module cal_ctrl (
                     trim      <= MID_CODE;
                 end
 
+                // idle until reset or a request's start
                 FINISHED: ;
 
                 default: state <= WAIT;

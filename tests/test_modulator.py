@@ -3,38 +3,9 @@ import pytest
 
 from houvex.modulator import FULL_SCALE, LEVEL, MINUS_3_DBFS, modulate, sine_words, times_3_484375
 from houvex.sndr import sndr_db
+from houvex.vectors import stress_words
 
-STRESS_SAMPLES = 1_000_000
-
-
-def stress_words():
-    rng = np.random.default_rng(20240611)
-    segments = []
-
-    # steps and alternations between full-scale words, held 1..1000 samples
-    for amplitude in (FULL_SCALE, FULL_SCALE - 1, 9217, 16385, 32767):
-        for hold in (1, 2, 3, 4, 5, 6, 7, 8, 11, 12, 16, 23, 24, 32, 50, 64, 100, 1000):
-            pattern = np.repeat([amplitude, -amplitude], hold)
-            segments.append(np.tile(pattern, max(1, 4000 // pattern.size)))
-
-    # full scale against words just short of it and against zero
-    for high, low in ((FULL_SCALE, -FULL_SCALE + 1), (FULL_SCALE - 1, 0), (-FULL_SCALE, 0),
-                      (FULL_SCALE, -9217), (-32768, 32767)):
-        for hold in (1, 2, 3, 5, 13):
-            segments.append(np.tile(np.repeat([high, low], hold), 400))
-
-    # random words and random full-scale signs with random holds
-    used = sum(segment.size for segment in segments)
-    remaining = STRESS_SAMPLES - used
-    holds = rng.integers(1, 40, size=remaining // 4)
-    signs = rng.choice([-FULL_SCALE, FULL_SCALE, -FULL_SCALE + 1, FULL_SCALE - 1], size=holds.size)
-    segments.append(np.repeat(signs, holds)[: remaining // 2])
-    used = sum(segment.size for segment in segments)
-    segments.append(rng.integers(-FULL_SCALE, FULL_SCALE + 1, size=STRESS_SAMPLES - used))
-
-    words = np.concatenate(segments).astype(np.int64)
-    assert words.size == STRESS_SAMPLES
-    return words
+# the million-word stress case lives with the RTL's vectors, which replay it word for word
 
 
 def test_shift_and_add_gain():

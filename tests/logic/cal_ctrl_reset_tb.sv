@@ -12,6 +12,8 @@ module cal_ctrl_reset_tb;
     logic    reset_start   [CASES] = '{1'b0, 1'bx, 1'b1, 1'b1, 1'b0, 1'bx, 1'bz};
     realtime reset_assert  [CASES] = '{0ns, 137.3ns, 212ns, 275ns, 0ns, 300ns, 60ns};
     realtime reset_release [CASES] = '{1010ns, 1025ns, 1026ns, 1050ns, 1024.9ns, 310ns, 1037.5ns};
+    // cal_req held high from power-up in two cases: its rising edge meets done low and is dropped
+    logic    request       [CASES] = '{1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
 
     logic clk = 1'b0;
 
@@ -33,14 +35,15 @@ module cal_ctrl_reset_tb;
 
     for (genvar i = 0; i < CASES; i++) begin : run
         cal_ctrl dut (
-            .clk   (clk),
-            .rst_n (rst_n[i]),
-            .cmp   (cmp[i]),
-            .trim  (trim[i]),
-            .swap  (swap[i]),
-            .strobe(strobe[i]),
-            .done  (done[i]),
-            .sat   (sat[i])
+            .clk    (clk),
+            .rst_n  (rst_n[i]),
+            .cal_req(request[i]),
+            .cmp    (cmp[i]),
+            .trim   (trim[i]),
+            .swap   (swap[i]),
+            .strobe (strobe[i]),
+            .done   (done[i]),
+            .sat    (sat[i])
         );
 
         // watched from two rising edges into reset, or from its release if sooner

@@ -12,21 +12,24 @@ Boccuzzi, shapes a 16-bit input into 33 levels. Data-weighted averaging rotates 
 current cells of 20 uA, whose current enters a second-order 4 MHz current-input active-RC filter
 around a fully differential two-stage Miller amplifier. At power-up a calibration searches a 6-bit
 trim current at the filter's virtual grounds twice, with the comparator's inputs swapped, and loads
-the mean, so the comparator's own offset cancels. The modulator is bit-exact Python (its
-thermometer patterns drive the transistor benches), the analog blocks are hand-written SPICE on the
-SKY130 kit and the calibration logic is SystemVerilog, run inside ngspice through d_cosim and Icarus.
+the mean, so the comparator's own offset cancels, and again whenever the radio asks (cal_req). The
+digital front end, houvex_digital (the modulator, the DWA and the calibration under one top), is
+synthesisable SystemVerilog, bit-exact with the Python reference whose thermometer patterns drive the
+transistor benches, and closed at 20 MHz in the kit's stock OpenROAD flow; the analog blocks are
+hand-written SPICE on the SKY130 kit. The calibration logic runs inside ngspice through d_cosim and
+Icarus in every calibration bench, and the whole front end drives the transistors in `make tone-rtl`.
 The in-band SNDR is judged on a Python behavioural model (python/houvex/model.py) whose unit
 currents, filter poles, output noise and offsets come from block simulations that CI makes at each
 corner and mismatch run, and whose static levels are held to the transistors' within 0.1 LSB.
 
 ```
- din[15:0] -> modulator -y-> DWA -d[31:0]-> dac_switches* ==IOP/ION==> lpf (R2, R3, C1, C2, ota) ==> OUTP/OUTN
- (Python, bit-exact)              CLK ---^      ^ C0..C31              ^ VGP/VGN                        |
-                                  dac_array* ---+                      |                                |
-                   IREF -> bias_mirror -VBN VBC-+--> ota, trim_dac, comparator*                         |
-                                             trim_dac <- TRIM[5:0] -+   comparator* <------------------+
-                                                                    |     | SWAP STROBE       CMP
-                                             cal_ctrl (SystemVerilog) <---+-------------------+
+ +- houvex_digital (SystemVerilog, routed: 1,466 cells, 32,122 um2) --+
+ | din[15:0] -> modulator -y-> DWA -> falling-edge register -d[31:0]---+-> dac_switches* ==IOP/ION==> lpf (R2, R3, C1, C2, ota) ==> OUTP/OUTN
+ | cal_req -> cal_ctrl -done-> (modulator holds mid-scale until done)  |   CLK ---^      ^ C0..C31              ^ VGP/VGN                        |
+ +-------------|------------------------------------------------------+   dac_array* ---+                      |                                |
+               |                                   IREF -> bias_mirror -VBN VBC-+--> ota, trim_dac, comparator*                         |
+               +- TRIM[5:0] -----------------------------------------> trim_dac -+   comparator* <------------------------------------+
+               +- SWAP, STROBE --------------------------------------------------> comparator* -CMP-> cal_ctrl
  * drawn by a klayout.db script and extracted in every whole-circuit row:
    dac_array 110.7 x 105.9 um (11,720 um2), dac_switches 110.9 x 38.6 um (4,282 um2),
    comparator 41 x 142 um (5,812 um2); the others are schematics
@@ -207,13 +210,18 @@ layout-png` draws docs/dac_array.png, docs/dac_switches.png and docs/comparator.
 ranges and writes docs/crossings.md, `make startup-mc` runs the start-up bench in 10 mismatch runs at
 ss_cold, `make trim-edges` runs the calibration path with the offsets
 at plus and minus three sigma at ff_hot, `make logic-bench` runs the calibration logic's
-self-checking bench and reset test, `make flow` runs the logic through the OpenROAD flow into
-build/flow, and `make datasheet-plots` redraws the datasheet's plots from a signoff run.
+self-checking bench and reset test, `make rtl-exact` lints houvex_digital and runs it word for word
+against the Python (1.24 million words), `make flow` runs houvex_digital through the OpenROAD flow
+into build/flow, `make tone-rtl` runs the tone through the whole circuit at tt with houvex_digital
+driving it in d_cosim (about 20 minutes of one core), `make switches-timing` sweeps the drawn
+elements' setup and hold, `make model-spectrum` draws docs/model_spectrum.png and prints the
+filtering needed after the DAC, and `make datasheet-plots` redraws the datasheet's plots from a
+signoff run.
 
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command; `signoff help`), ngspice with XSPICE
-and d_cosim, Icarus Verilog, KLayout, Magic and Netgen, GNU make and Python 3.10 or newer with its
+and d_cosim, Icarus Verilog, Verilator (the front end's lint), KLayout, Magic and Netgen, GNU make and Python 3.10 or newer with its
 venv module, the SKY130 kit under $PDK_ROOT, and OpenROAD-flow-scripts under $FLOW_HOME with its
 yosys and openroad on PATH (the flow's own scripts need python3 with PyYAML; flow/run.sh stops with a
 message when it is missing).
@@ -224,11 +232,11 @@ message when it is missing).
 |---|---|
 | spice/ | one block a file: dac_array, dac_switches, bias_mirror, ota, lpf, trim_dac, comparator, houvex |
 | layout/ | the drawn blocks' klayout.db scripts (dac_array.py, dac_switches.py, comparator.py, with comparator_devices.tcl, which has the kit's Magic generators draw its resistors and capacitors) and plot_layout.py for their pictures |
-| rtl/ | cal_ctrl.sv, the calibration logic |
-| flow/ | the logic's OpenROAD flow: run.sh, its configuration, constraints and timing script |
+| rtl/ | the digital front end: houvex_digital.sv, the top, with modulator.sv, dwa.sv and cal_ctrl.sv, the calibration logic |
+| flow/ | the front end's OpenROAD flow: run.sh, its configuration, constraints, timing and area scripts |
 | benches/ | ngspice decks, their post-processing scripts and the crossings script |
 | python/houvex/ | modulator, DWA, bench patterns, SNDR and static-level measurements, the behavioural model |
-| tests/ | pytest tests; logic/ holds the logic's testbench and reset test; faults/ holds the planted faults, applied to a copy by signoff |
+| tests/ | pytest tests; logic/ holds the calibration logic's testbench and reset test, rtl/ the front end's bit-exact bench; faults/ holds the planted faults, applied to a copy by signoff |
 | signoff/ | houvex.toml and the drawn blocks' dac_array.toml, dac_switches.toml and comparator.toml, the locked limits, the pending list, crossings/ for `make crossings` |
-| mk/ | make fragments: set-up, logic, layout, crossings, flow |
+| mk/ | make fragments: set-up, logic, rtl, layout, crossings, flow, model |
 | docs/ | design notes, the review table, the crossings and the PNG plots |

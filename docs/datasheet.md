@@ -7,10 +7,11 @@ and a second-order 4 MHz active-RC filter turns their current into a differentia
 is 2.5 MHz at an oversampling ratio of 4. At power-up a calibration trims the output offset with a
 6-bit current at the filter's virtual grounds, so the part needs no tester trim.
 
-The analog blocks are one SPICE cell, houvex (spice/houvex.spice). The calibration logic cal_ctrl
-(rtl/cal_ctrl.sv) is synthesised with the digital part of the radio; the modulator and the DWA are
-specified bit-exactly by python/houvex/modulator.py and python/houvex/dwa.py, which the radio's
-digital implementation must match word for word.
+The analog blocks are one SPICE cell, houvex (spice/houvex.spice). The digital front end,
+houvex_digital (rtl/houvex_digital.sv with rtl/modulator.sv, rtl/dwa.sv and rtl/cal_ctrl.sv), is
+synthesisable SystemVerilog that the radio synthesises with its own logic: the modulator, the DWA
+and the calibration under one top, bit-exact with the Python reference (python/houvex/modulator.py
+and python/houvex/dwa.py) over 1.24 million words (row rtl_exact).
 
 ## Pins
 
@@ -25,9 +26,42 @@ digital implementation must match word for word.
 | CMP | output | 1.8 V CMOS | comparator decision, to cal_ctrl |
 | OUTP, OUTN | output | common mode about VDD/2 | differential output; full scale (9 levels each side of mid-scale) is about 281 mV peak differential at tt |
 
-cal_ctrl has clk, rst_n (active low, asynchronous assert, released through a two-flop
-synchroniser), cmp in, and trim[5:0], swap, strobe, done and sat out. The modulator must hold
-mid-scale until done rises.
+## Digital front end (houvex_digital)
+
+| port | direction | function |
+|---|---|---|
+| clk | input | the sample clock, the same 20 MHz as the analog CLK |
+| rst_n | input | active low; asynchronous assert, released through a two-flop synchroniser |
+| din[15:0] | input | two's complement, one LSB = 2^-11 of a level; full scale +-18432 (+-9 levels about mid-scale); taken on clk's rising edge |
+| cal_req | input | recalibration request, asynchronous: synchronised by two flops, taken on its rising edge while done is high |
+| cmp | input | from the analog CMP |
+| d[31:0] | output | to D0 to D31, launched on clk's falling edge |
+| trim[5:0], swap, strobe | output | to TRIM0 to TRIM5, SWAP, STROBE |
+| done | output | high once a calibration has loaded its code |
+| sat | output | a search ended at code 0 or 63 (offset outside the trim's range) |
+| clip | output | high for a word of din beyond +-18432, which is saturated to it |
+
+- Timing: din is taken on a rising edge; its DWA word leaves on d at the next falling edge, half a
+  period before the rising edge on which the elements' registers take it, so d never changes near
+  that edge (the logic bench and rtl_exact count d changes on rising edges: 0). The elements need d
+  0.3 ns before and 0.4 ns after their edge at ss_cold (`make switches-timing`); the front end's SDC
+  asks 0.5 and 0.6 ns and meets them with more than 18 ns to spare.
+- Latency: one clock period from the edge that takes din to the elements' switching (about 0.7 ns
+  after that edge), then the filter's group delay, about 58 ns at low frequency at tt (1 / (Q w0),
+  f0 3.99 MHz, Q 0.69).
+- Calibration: reset release, or cal_req rising while done is high, starts it: done falls (on the
+  third rising edge after a request), the trim returns to 32 and SWAP is low; 16 cycles of wait,
+  search A, one cycle, search B with the inputs swapped, the rounded mean loaded; done rises on the
+  139th rising edge after the release or the request. A
+  request while done is low is ignored; one held high recalibrates once. While done is low the
+  modulator holds mid-scale (y = 16, state cleared) and ignores din; it leaves mid-scale when done
+  rises. A recalibration after a 3 mV step of the offset ends within 0.51 mV of zero at every corner
+  (row calpath_recal_residual).
+- Size: 1,466 standard cells of sky130_fd_sc_hd, 32,122 um2 of die routed by the kit's stock
+  OpenROAD flow at 40 % core utilisation, closed at 20 MHz at the slow (-40 C, 1.60 V) and fast
+  (-40 C, 1.95 V) Liberty corners with 5 % derate: worst slack 0.299 and 0.133 ns (hold), 0
+  violations (flow/run.sh by hand on the committed tree; rows flow_routed, flow_slack_slow,
+  flow_slack_fast, flow_area, flow_cells in CI, not yet run on it).
 
 ## Power-up sequence
 
@@ -94,6 +128,35 @@ extracted from their layouts (capacitance only) and the others on their schemati
 output noise is an estimate from .noise of the filter and its sources: ngspice has no periodic
 noise analysis and its devices are silent in transient, so no transient figure above contains
 device noise.
+
+## Out-of-band noise and the filtering after the DAC
+
+The modulator pushes its quantization noise above the band; the 4 MHz filter takes part of it out,
+and the rest reaches the upconverter. Relative to a -3 dBFS tone, on the model with each corner's
+block runs (row adjacent_noise, reported; figures of the corners' runs without mismatch):
+
+| band | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2.5 to 7.5 MHz (the adjacent 5 MHz channel), at the output | -23.8 dBc | -27.0 dBc | -20.5 dBc |
+| 2.5 to 7.5 MHz, the array's current before the filter | -13.5 dBc | -13.5 dBc | -13.4 dBc |
+| 7.5 to 10 MHz, at the output | -24.9 dBc | -29.1 dBc | -20.0 dBc |
+
+The figure follows the filter's f0 (3.99, 3.28 and 4.98 MHz). A radio that needs the adjacent channel
+lower adds a low-pass after the DAC. For an ideal Butterworth of corner fc, applied to the model's
+output spectrum with the tone through the same filter, at ff_hot, the worst corner:
+
+| fc | order for -30 dBc | order for -45 dBc | loss at 2.5 MHz of the -45 dBc filter |
+|---|---|---|---|
+| 3.0 MHz | 2 | 6 | 0.46 dB |
+| 2.5 MHz | 2 | 4 | 3.01 dB |
+
+At tt a 3.0 MHz corner needs order 1 (-30.4 dBc) and order 5 (-45.1 dBc). A 3.5 MHz corner does not
+reach -45 dBc at any order, as the noise between 3.0 and 3.5 MHz alone is about -45.6 dBc.
+
+![the model's output spectrum](model_spectrum.png)
+
+The model's spectrum at tt without mismatch, 2^14 samples, before and after the filter, with the
+bands marked (`make model-spectrum`, benches/plot_adjacent.py; the tt figures above).
 
 ## Plots
 

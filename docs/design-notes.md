@@ -372,6 +372,57 @@ of 0.66 mV, so the trim bench and the residual budget of the design review (one 
 the range and the step by about 13 %. The range rows are on the safe side of it, and the trim bench
 keeps its scale for now. The trim bench now reads at the filter's output (Loop bench, above).
 
+**The model's dynamic term (design review M6).** benches/model_switches.sp runs the extracted
+array and the extracted dac_switches at the run's corner and sample with IOP and ION held at the
+summing nodes' voltage, clocks in one state and then five transitions (alternate, stay, alternate
+back, all on, back to half), and reads each transition's charge beyond its ideal step. At tt without
+mismatch an element's rise moves -24.83 fC and its fall +24.92 fC (a common delay, which only delays
+the output), staying on +0.012 and off -0.012 fC; the part not linear in the states, q_toggle =
+(q01 + q10 - q11 - q00) / 2, is 0.043 fC (0.044 at ss_cold, 0.021 at ff_hot, 0.024 and 0.048 fC in
+two mismatch runs at tt), 2e-5 of an element's charge a period: -94.6 dBc. Under DWA the toggling
+count 32 - |y[n-1] + y[n] - 32| folds at mid-scale, so the model carries it per element. On the tone
+bench's own 1024 words at tt the model reads 62.92 dB with the term and 62.88 dB without; the
+transistors read 62.95 dB (CI of 466e191; 62.80 dB at reltol 1e-5): within 0.5 dB, as M6 asks, and
+the 0.45 dB once missed is no longer there to carry, the tone bench at the default charge tolerance
+having lost its own 0.5 dB of error (Numerical floor). The filter's distortion does not count: the
+filter alone driven by the ideal array's staircase on the same words reads within 0.07 dB of the
+model's biquad at the three corners (hand runs, not a bench), and a 0.8 MHz tone at -3 dBFS gives
+H3 of -88.6, -90.8 and -85.7 dBc, H2 under -124 dBc, 23 dB under the quantization noise. A model run
+now takes 10.6 s alone (15 s budget), the 90 runs about 17 CPU-minutes against 8.
+
+**The switches' excess charges read tens of fC.** The first deck integrated by the trapezoidal rule
+with steps of several ns in the quiet time, and the elements' middle nodes rang point to point: the
+model read 48.5 dB. Fix: Gear integration, with steps up to 5 ns where nothing moves.
+
+**The default truncation tolerance doubled the toggle charge.** The toggle charge is 0.2 % of 16
+rises and 16 falls of about 25 fC each; at the default trtol the two alternations read 3.5 and 3.7 fC
+against 1.58 fC with Gear, reltol 1e-5 and 10 ps steps throughout. Fix: trtol 2 from 1 ns before to
+5 ns after the judged edges, the default elsewhere: 0.043 fC against 0.049 fC converged (at tt
+without mismatch only); the 2^14 SNDR moves under 0.01 dB across the settings.
+
+**One alternation reads the halves' delay mismatch.** In two mismatch runs at tt A to B and B to A
+read -0.35 and +1.90 fC, and +2.71 and +0.34 fC: the halves' delays sum differently, by about 56 ps
+over 16 elements. Fix: two alternations in opposite directions, as the DWA's rotation runs them,
+whose mean cancels it. The term is one table for all elements: each element's own timing mismatch is
+not carried, since the ports cannot separate one element's charge.
+
+**The model's trim sweep took 4.1 s of its 15 s.** Each of 64 DC points needed about 32 Newton
+iterations. Fix: code 0's level plus each bit's step, eight operating points in 0.7 s, within
+0.14 uV of the full sweep at tt; each run prints trim_sum_err_uv (-0.09 uV at tt, +0.29 uV at
+ff_hot).
+
+**The adjacent channel.** The model prints adjacent_dbc in every run, the noise and distortion from
+2.5 to 7.5 MHz at the filter's output relative to the -3 dBFS tone (reported row adjacent_noise):
+-23.8, -27.0 and -20.5 dBc at tt, ss_cold and ff_hot (-13.5 dBc before the filter at each; 7.5 to
+10 MHz -24.9, -29.1 and -20.0 dBc), following the filter's f0 (3.99, 3.28 and 4.98 MHz). With ideal
+units the model reads -23.54, -13.30 and -24.63 dBc, within 0.07 dB of the design review's figures.
+The filtering a radio team must add, from `make model-spectrum` and benches/plot_adjacent.py on each
+corner's run (an ideal Butterworth applied bin by bin to the model's output, the tone through the
+same filter): at ff_hot, the worst, a 3.0 MHz corner needs order 2 for -30 dBc and 6 for -45 dBc
+(0.46 dB lost at 2.5 MHz), a 2.5 MHz corner order 2 and 4 (3.01 dB lost); at tt 3.0 MHz needs order
+1 (-30.4 dBc) and 5. At 3.5 MHz -45 dBc is not reached by order 16, as 3.0 to 3.5 MHz alone holds
+about -45.6 dBc.
+
 ## Logic bench and flow
 
 **Icarus reported known values as unknown.** In Icarus 13, $isunknown on a concatenation such as
@@ -380,7 +431,7 @@ failures. Fix: $isunknown on each signal alone.
 
 **The flow lost its SDC after clock-tree synthesis.** ORFS clears the variables that a stage does not
 own, SDC_FILE among them, before the post-CTS script runs. Fix: the script reads the constraints
-under a name of its own (CAL_SDC).
+under a name of its own (HOUVEX_SDC).
 
 **Synthesis ran without a delay target.** The flow reads the number after -period in the SDC as
 picoseconds, and with -period $period it wrote an empty clock_period.txt. Fix: a literal period in
@@ -399,6 +450,67 @@ nothing. Fix: the count is the router's last one in its log, and the report must
 upper end) the worst hold slack is 0.110 ns, on the reset synchroniser's removal check, after one
 hold buffer that repair added with a 0.1 ns margin. It is met; the flow's extraction is nominal RC at
 both corners.
+
+## Front end in RTL
+
+**The first DWA took 97 s for the bit-exact bench.** It wrote its thermometer code as an always_comb
+loop over the 32 bits, which Icarus ran again on every intermediate change of y, about 100 us a word
+on random words. Fix: one shift, ~(32'hffff_ffff << y); `make rtl-exact` (1.24 million words,
+generation, compile and simulation) takes 26 s with the same counts.
+
+**The bench counted every mismatch as a y mismatch.** Its first version chose the counter with a case
+on a string, and Icarus matched the first item every time; it showed when y_mismatches exceeded the
+words under a truncating quantizer. Fix: the counter is chosen by an enum.
+
+**Only the edge count sees the rising-edge race.** With d taken straight from the rising-edge DWA
+register every word is still right at the capturing edge (0 y and 0 d mismatches): the race of
+design review P3 is in the analog timing, not in the words. The count of d changes while the clock
+is high (1,238,059 of them so) carries the check; the planted fault d_rising_launch (a second
+rising-edge register in place of the falling-edge one) also shifts d by a word and fails both counts
+(1,238,056 d mismatches, 1,238,055 rising changes). A truncating quantizer (1,070,752 y mismatches)
+and the pointer advanced by y - 1 (1,199,368 d mismatches), tried on copies and not kept, are caught
+too.
+
+**A recalibration re-entered a state machine that only reset set up (design review P5).** cal_ctrl
+set its registers only in reset and FINISHED led nowhere; sent back to its wait it kept SWAP high,
+its step count and bit index, so search A was one decision and the comparator's offset no longer
+cancelled. Fix: one synchronous start for reset release and for a request, loading every register as
+reset does; cal_req passes two flops and a rising-edge detector and is taken only when done is high
+at the start's edge, so a request during a calibration is ignored and one held high recalibrates
+once; done rises on the 139th edge counted from the request as from reset, and the trim is at code 32
+from the start, search A's first trial. The logic bench repeats its from-reset checks on 161
+requests (on the cycle of done, one and seven cycles after, held high, back to back, before done,
+and reset at ten points of a recalibration): 523 runs, 0 failures. On copies it fails the design
+review's P5 case (2,844 failures), a level-sensitive request (281), a request not gated by done
+(204), a one-flop synchroniser (278) and a trim not reset at the start (2,320). The calpath bench
+steps its filter stand-in's offset by 3 mV after done and raises cal_req: the residual after the
+recalibration reads 0.506, 0.266 and 0.307 mV at tt, ss_cold and ff_hot (`signoff sim
+signoff/houvex.toml calpath`), and at tt a calibration from reset at the stepped offset reads 0.506
+mV too. The deck's 7.2 us more add about 42 s a run. Not checked: a request raised in the last two
+cycles before done's edge is taken, as the RTL says, but no case raises one there.
+
+**cal_ctrl was not clean under verilator -Wall.** Bit 0 of its sum was unused. Fix: the mean as a
+6-bit value, bit for bit the same; `make rtl-exact` now lints the whole front end first.
+
+**The flow on the whole front end.** houvex_digital first routed with 12 metal3 spacing violations
+that the detailed router's iterations did not clear (40 % core utilisation, the flow's default pin
+spacing, 63 pins; a run on a cal_ctrl without the recalibration had routed clean). Fix: pins at least
+four tracks apart (PLACE_PINS_ARGS); 30 % utilisation also routed clean, in 28.7 minutes of one core
+and 42,700 um2. As committed (flow/run.sh by hand on this tree, 472 s of one core): 1,466 cells,
+die 32,122 um2, 0 routing and antenna violations, setup slack 17.4 ns slow and 23.8 ns fast, hold
+slack 0.299 and 0.133 ns. CI has not run it yet. d's constraints come from the drawn elements' setup
+and hold (below, The elements' setup and hold): launched on the falling edge, each line has 25 ns to
+the capturing edge less 0.5 ns.
+
+**The tone through the IP's own RTL.** `make tone-rtl` runs the tone bench's circuit at tt with
+houvex_digital in d_cosim driving the 32 data lines, trim, swap and strobe, din read from a
+Python-written file with the tone bench's words after done, the calibration searching on the
+transistors: 62.56 dB, H2 -69.7 and H3 -70.5 dBc (20.7 CPU-minutes, done at 8.925 us, sat 0, clip
+0), against the tone bench's 62.95 dB, -70.0 and -71.8 dBc (CI of 466e191): 0.39 dB apart, within
+the 0.5 dB asked. The last 1024 y words equal the tone bench's; three things differ: the search
+runs here (the tone bench holds the trim at 32), the 137-word hold is odd so the pointer starts the
+tone 16 elements round, and the data lines come from d_cosim's bridges rather than PWL sources
+behind 50 ohm. The ideal modulator reads 62.61 dB on the same words.
 
 ## Drawn switches and comparator
 

@@ -53,7 +53,7 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 | M3 | The trim bench's range read 13 % low | The trim bench runs the trim DAC in the real filter (amplifier, load, the array at mid-scale as two 320 uA sinks) and reads all 64 codes at the differential output against the trim DAC's bias off; it prints the transresistance rtrim_ohm (1778 Ohm at tt against 1562 for R2 + R3) | rows trim_range, trim_range_cold_low_res and trim_zero on the output-referred figure; the planted fault trim_msb_short still fails trim_zero (-10.7 LSB) | fixed |
 | M4 | Start-up at low supply was not understood | Explained and mended: below about 1.6 V at ss_cold the input pair cannot carry the loads and its current follows the input common mode, a positive common-mode path stronger than the common-mode feedback (the loop bench found +34 and +33 dB of that sign at 1.3 and 1.4 V), and the start-up node on 13 Mohm closed a 9 to 14 MHz limit cycle; the start-up's current now goes through a diode and its mirror (SU at 1/gm) with its threshold raised to 0.77 V at ss_cold | `signoff sim signoff/houvex.toml loop --corner ss_cold --at vdd=1.3,1.4,1.5,1.6`: output common mode 0.741 to 0.787 V, no common-mode crossover below 1.6 V, 60.5 deg at 1.6 V; rows startup_cm, startup_cm_low_supply and the common-mode margin in CI of 466e191 ; the start-up bench's 1 ms ramp at ss_cold read by hand: 25 mV of common-mode movement over 1.28 to 1.45 V, no ringing; the same ramp with low resistors and capacitors read by hand: monotonic from 1.0 V of supply, 0.720 to 0.850 V; `make startup-mc` (10 mismatch runs at ss_cold, ac5b452): every run ends at 0.842 to 0.853 V, and their waveforms read by hand show no ringing from 1.6 V on, five runs held at VSS below the supply range until 1.17 to 1.48 V (docs/design-notes.md, Open) | covered |
 | M5 | The main job gave no sign of life | `make main` says what it runs and how long it takes before it starts, and prints the tone deck's progress line every 5 us of circuit time while the run goes on | `make main` on a fresh clone of 33d9ab8 with an empty HOME, beside a CI run: it made build/venv, said what it runs and how long, printed a progress line every 5 us of circuit time, and wrote the spectrum (61.0 dB) after 22.9 minutes (16.7 CPU-minutes) | fixed |
-| M6 | The model misses the circuit's dynamic error | not built here: the model's transition term comes with the front end in RTL | none yet | open |
+| M6 | The model misses the circuit's dynamic error | The model carries the switches' transition charges from a short block run of the extracted array and dac_switches at each run's corner and sample (benches/model_switches.sp): rise, fall, stay, and the toggle part that DWA folds at mid-scale (0.043 fC at tt, -94.6 dBc); the filter's distortion measured and left out (the filter alone within 0.07 dB of the model's biquad on the tone's words; H3 -85.7 dBc worst at 0.8 MHz) | the model on the tone bench's 1024 words at tt: 62.92 dB with the term, 62.88 dB without, against 62.95 dB on the transistors (CI of 466e191), by hand with the model bench's tone_record_sndr_db; the sndr_model rows in CI | covered |
 | M7 | CI was over its budget, and each drawn block adds to it | Where a run's time goes was measured first; the first profiles (22 s of netlist expansion a cal run, 41 % more device evaluation with the logic) were made without the kit's start-up setting, and with it a run pays about 3 s before its first time point and the logic costs nothing measurable, so the cost is the transient itself (a mismatch cal run: 64 % of its iterations in the search). Cut what no row reads: the 30 mismatch cal runs end after one four-period reading, read from 0.25 us after done and end 0.5 us after it (the repeat and the power are read at the corners); the powerup runs read the same way; the tone bench runs without the search. The drawn blocks' configurations run at the lowest priority beside the whole circuit's. No row, sample count or judged tolerance was cut; the tone's charge tolerance and element 0's unit readings were tightened for their floors | CI on a fresh clone of ac5b452 with an empty HOME on a quiet machine: 41.1 minutes on 8 cores, 260.8 CPU-minutes; 35b14c0: 29.4 minutes, 212.8 CPU-minutes; three recorded attempts and the analysis in docs/design-notes.md (Open); the ledger in the README | not met after three attempts (signoff/pending, ci-time) |
 | M8 | The transistors' residual is wider than the search's arithmetic and than the model's calibration | not built here: the strobe-by-strobe comparison and the digital half step come later | none yet | open |
 
@@ -63,6 +63,6 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 |---|---|---|---|---|
 | P1 | Drawing a block removes the inner nets that benches probe, set or cut | Before drawing, each net a deck probed inside dac_switches or the comparator became a port or is read at one: S0 to S31 (each element's slave output) and PA, PB (the preamplifier's outputs), left open one level up and labelled in the drawn top cells; the loop bench sets the switches' states at S<k> and reads the code at IOP and ION, the start-up bench reads S<k> one level up, the skew and switches benches read each element's instant at its port C<k>, the comparator bench reads the preamplifier's gain and noise at PA and PB, and the model's comparator and block decks set starting points only on PA and PB. No bench names an inner net of dac_switches or the comparator (searched in benches/). The filter is not drawn here, so its cut at lpf_rc and at CMS stays as it is | every row that read an inner net runs with both blocks extracted (array_skew, ota_pm, cmfb_pm, bias_ibota, startup_cm, comparator_offset, comparator_decide, comparator_swap, comparator_noise, calpath_*, the model rows); the layout fault ckp_leaf_via is caught by LVS, its own check | covered for dac_switches and the comparator |
 | P2 | CI was already over its budget and the plan adds to it | The ledger is kept in the README from the CI run's own folders; the cuts of M7 landed before the blocks were drawn, the instants are read on mid-scale edges (16 each way at once), the comparator's uncancelled offset comes from the trip-point runs, and one cal run and one tone run were timed with dac_switches extracted before the comparator went in (cal 240 s at tt and 205 to 224 s for two mismatch runs against about 195 s before; tone 16.8 CPU-minutes against 12.6) | CI's time and CPU time with the per-bench ledger in the README (CI of f58a3db); switch_spread's 30 runs sum to 8.8 minutes of run time in that CI (5.0 on a quiet machine), comparator_uncancelled's to 5.3, over the 5 CPU-minutes aimed at for a block-alone bench under CI's load | recorded; the budget is not met (M7) |
-| P3 | A rising-edge d register races the elements' master latch | not built here: the front end in RTL | none yet | open |
+| P3 | A rising-edge d register races the elements' master latch | houvex_digital launches d from a falling-edge register behind the rising-edge DWA register; its SDC times d against the elements' capturing edge with their setup and hold from `make switches-timing` (0.3 and 0.4 ns at ss_cold, asked as 0.5 and 0.6 ns) | rtl_exact counts d changes on rising edges (0), and the planted fault d_rising_launch fails it; the flow's timing of d (flow_slack_slow, flow_slack_fast) | covered |
 | P4 | Power-down cannot reach 1 uA by cutting bias currents alone | not built here: power-down comes after the filter is drawn | none yet | open |
-| P5 | A recalibration re-enters a state machine that only reset initialises | not built here: recalibration comes with the front end in RTL | none yet | open |
+| P5 | A recalibration re-enters a state machine that only reset initialises | One synchronous start for reset release and cal_req sets every register as reset does; cal_req synchronised by two flops, edge-detected and taken only while done is high; the modulator holds mid-scale with its state cleared until done rises | the logic bench's from-reset checks on 161 requests (on the cycle of done, one and seven cycles after, held high, back to back, before done, reset during a recalibration): logic_bench and logic_reset; the calpath bench's recalibration after a 3 mV step, row calpath_recal_residual at every corner | covered |
