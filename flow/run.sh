@@ -20,8 +20,10 @@ if ! "${orfs[@]}" finish > flow.log 2>&1; then
   echo "error: the flow failed; see $work/flow.log" >&2
   exit 1
 fi
-results=$work/results/sky130hd/houvex_digital/base
-logs=$work/logs/sky130hd/houvex_digital/base
+# the flow's folders for the design that flow/config.mk names
+base=sky130hd/houvex_digital/base
+results=$work/results/$base
+logs=$work/logs/$base
 for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.log"; do
   [ -s "$file" ] || { echo "error: $file is missing" >&2; exit 1; }
 done
@@ -30,7 +32,7 @@ done
 drc=$(sed -n 's/.*Number of violations = \([0-9]\+\)\.\?$/\1/p' "$logs/5_2_route.log" | tail -n 1)
 antenna=$(sed -n 's/.*ANT-0002\] Found \([0-9]\+\) net violations\.$/\1/p' "$logs/5_2_route.log" | tail -n 1)
 [ -n "$drc" ] && [ -n "$antenna" ] || { echo "error: no violation or antenna count in $logs/5_2_route.log" >&2; exit 1; }
-report=$work/reports/sky130hd/houvex_digital/base/5_route_drc.rpt
+report=$work/reports/$base/5_route_drc.rpt
 [ -f "$report" ] || { echo "error: $report is missing" >&2; exit 1; }
 listed=$(grep -c 'violation type' "$report" || true)
 [ "$listed" -eq "$drc" ] || { echo "error: the router counted $drc violations and its report lists $listed" >&2; exit 1; }
