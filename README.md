@@ -130,7 +130,7 @@ rows on each block alone:
 | comparator_decide, comparator_swap, comparator_noise | 10 ns, 1, 0.15 mV | 2.46 ns, 1, 0.0718 mV (a .noise estimate) | ss_cold, every corner, ff_hot |
 | calpath_residual, calpath_cycles, calpath_sat: logic, comparator and trim DAC around a filter stand-in with 7 mV of offset | 1.25 mV, 160, 0 | 0.215 mV, 139, 0 | ff_hot |
 | bias_ibota: the amplifier's bias current | 19.8 to 20.2 uA | 19.90 to 20.11 uA | every corner |
-| powerup_residual, powerup_cycles: IREF ramping with the supply, reset released as the ramp ends | 2 mV, 160 | 0.029 mV, 139 | ss_cold |
+| powerup_residual, powerup_cycles: IREF ramping with the supply, reset released as the ramp ends | 2 mV, 160 | 0.029 mV (code 32), 139; the first decision sits at the comparator's threshold, so the sequence can load code 31, as the cal bench does (0.715 mV) | ss_cold |
 | powerup_vbn_short: VBN's final value less its value at the first strobe | reported | -9.9 to -8.9 mV (VBN a little above its final value) | every corner |
 | unit_floor: unit spread of a run without mismatch at ss_cold | at most 0.05 % | 0.000176 % | ss_cold |
 | unit_repeat: two readings of element 0 in each of the 30 unit runs | at most 0.03 % | 0.0170 % | ss_cold sample 17 |

@@ -107,7 +107,7 @@ schematics.
 | unit current spread | 30 mismatch runs at ss_cold | at most 0.5 % | 0.285 % (whole circuit), 0.279 % (array alone) | transistors, three blocks extracted |
 | switching instants | the 32 elements, mid-scale edges, 30 mismatch runs at ss_cold | | 29.3 ps spread | transistors, switches extracted alone |
 | residual output offset after calibration | every corner, and 30 mismatch runs at tt | at most 2 mV | 0.715 mV at the corners (ss_cold), 0.544 mV in the mismatch runs | transistors, three blocks extracted |
-| residual output offset, power-up sequence | IREF ramping with the supply, reset released as the ramp ends | at most 2 mV | 0.029 mV | transistors, three blocks extracted |
+| residual output offset, power-up sequence | IREF ramping with the supply, reset released as the ramp ends | at most 2 mV | 0.029 mV in the powerup bench's runs (code 32); without mismatch the first decision falls at the comparator's threshold, so the sequence can load code 31 as the cal bench does (0.715 mV at ss_cold) | transistors, three blocks extracted |
 | offset before calibration | 30 mismatch runs at tt | | -1.65 to 1.91 mV | transistors, three blocks extracted |
 | comparator offset | sigma of 30 mismatch runs at tt; the part the swap does not cancel | | 0.663 mV; 0.020 mV at most | transistors, comparator extracted |
 | calibration time | reset release to done | at most 160 cycles | 139 cycles | transistors and cal_ctrl |
