@@ -80,7 +80,7 @@ lets the bias settle for 60 words of mid-scale and records the last 1024 of 1116
 
 ## Results
 
-From the CI run on a clean clone of commit 466e191 with an empty HOME (`bash .ci/run`, which runs
+From the CI run on a clean clone of commit f11449b with an empty HOME (`bash .ci/run`, which runs
 `make test`): `signoff run` on signoff/houvex.toml and, beside it, on the drawn blocks'
 signoff/dac_array.toml, signoff/dac_switches.toml and signoff/comparator.toml, which left
 build/signoff/NAME/spec/table.md. Every whole-circuit row runs with the unit current array, the
@@ -89,8 +89,11 @@ build/signoff/houvex/netlists) and the bias mirror, the filter and its amplifier
 on their schematics; signoff's table prints such a row as "met on the schematic". Worst is the
 worst value over the corners (tt; ss_cold: ss, 1.71 V, -40 C, resistors and capacitors high;
 ff_hot: ff, 1.89 V, 85 C, low) and the mismatch runs the row names. That run ended SIGNOFF PASS on
-houvex (every row met, 3 of 3 planted faults caught) and on the three drawn blocks, exit 0; the
-commits after it change only docs and the datasheet's plots, drawn from that run.
+houvex (every row met, 4 of 4 planted faults caught) and on the three drawn blocks, exit 0; every
+figure below that this table gave from the earlier run of 466e191 reads the same in it to the digits
+shown, and the flow's rows now route the whole front end, houvex_digital. The datasheet's plots are
+drawn from the run of 466e191. The commit after f11449b changes only the docs and signoff/pending's
+text.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -112,7 +115,7 @@ commits after it change only docs and the datasheet's plots, drawn from that run
 | in-band SNDR on the model (stretch) | at least 60 dB | 61.2 dB | ff_hot sample 18 | met (stretch, gates nothing) |
 | model levels against the transistors' over the 33 codes | at most 0.1 LSB | 0.0117 LSB | ff_hot | met |
 | calibration logic: self-checking bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met |
-| calibration logic through the stock OpenROAD flow, sky130hd, 20 MHz, 5 % derate | 0 violations, slack at least 0 | 0 violations; 0.441 ns slow, 0.110 ns fast | slow and fast Liberty | met |
+| digital front end (houvex_digital) through the stock OpenROAD flow, sky130hd, 20 MHz, 5 % derate | 0 violations, slack at least 0 | 0 violations; 0.299 ns slow, 0.133 ns fast (hold) | slow and fast Liberty | met |
 
 The project's own rows, each from a case found in review or at a crossing, and the drawn blocks'
 rows on each block alone:
@@ -129,6 +132,10 @@ rows on each block alone:
 | comparator_offset: sigma of the trip point, 30 runs at tt | at most 1 mV | 0.663 mV | tt |
 | comparator_decide, comparator_swap, comparator_noise | 10 ns, 1, 0.15 mV | 2.46 ns, 1, 0.0718 mV (a .noise estimate) | ss_cold, every corner, ff_hot |
 | calpath_residual, calpath_cycles, calpath_sat: logic, comparator and trim DAC around a filter stand-in with 7 mV of offset | 1.25 mV, 160, 0 | 0.215 mV, 139, 0 | ff_hot |
+| calpath_recal_residual: the same after the offset steps to 10 mV and cal_req recalibrates | 1.25 mV | 0.506 mV | tt |
+| rtl_exact: words where houvex_digital differs from the Python modulator and DWA, 1.24 million words | 0 | 0 | logic simulation |
+| flow_area, flow_cells: houvex_digital as routed | reported | 32,122 um2, 1,466 cells | sky130hd |
+| adjacent_noise: 2.5 to 7.5 MHz at the output against a -3 dBFS tone, the model's 90 runs | reported | -27.1 to -20.4 dBc | ss_cold to ff_hot |
 | bias_ibota: the amplifier's bias current | 19.8 to 20.2 uA | 19.90 to 20.11 uA | every corner |
 | powerup_residual, powerup_cycles: IREF ramping with the supply, reset released as the ramp ends | 2 mV, 160 | 0.029 mV (code 32), 139; the first decision sits at the comparator's threshold, so the sequence can load code 31, as the cal bench does (0.715 mV) | ss_cold |
 | powerup_vbn_short: VBN's final value less its value at the first strobe | reported | -9.9 to -8.9 mV (VBN a little above its final value) | every corner |
@@ -157,33 +164,38 @@ within 0.53 dB (docs/design-notes.md, The tone's charge tolerance).
 
 ![tone spectrum at typical](docs/tone_spectrum_tt.png)
 
-The final CI run, on a fresh clone of ac5b452 with ../shared beside it and an empty HOME, on a quiet
-machine, ended SIGNOFF PASS on houvex and on the three drawn blocks, exit 0, in 41.1 minutes on 8
-cores and 260.8 CPU-minutes (user and system time of `.ci/run`), against the budget of 30 minutes and
-200 CPU-minutes: ci-time stays in signoff/pending after three recorded attempts (docs/design-notes.md,
-Open). Its figures are those of the run of 466e191 above, to the last digit. The ledger of that run,
-from the run folders' own times (run.log less run.sp, summed over each bench's runs), in minutes:
+The final CI run, on a fresh clone of f11449b with ../shared beside it and an empty HOME, on a quiet
+machine, ended SIGNOFF PASS on houvex and on the three drawn blocks, exit 0, in 43.7 minutes on 8
+cores and 327.3 CPU-minutes (user and system time of `.ci/run`), against the budget of 30 minutes and
+200 CPU-minutes (a first run of the same commit took 41.7 minutes and 311.9 CPU-minutes): ci-time
+stays in signoff/pending after three recorded attempts (docs/design-notes.md, Open). The ledger of
+that run, from the run folders' own times (run.log less run.sp, or command.log less its .cmd, summed
+over each bench's runs), in minutes:
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| houvex | cal | 33 | 108.9 |
-| houvex | tone | 3 | 61.8 |
-| houvex | unit | 31 | 39.2 |
-| houvex | powerup | 3 | 8.8 |
-| houvex | startup | 4 | 5.2 |
-| houvex | loop | 3 | 4.1 |
-| houvex | skew, comparator_offset, inl, calpath, comparator, trim | 3 to 30 each | 14.9 in all |
-| houvex | model (90 runs), agree, logic, flow | command benches | not in the run folders' times |
-| dac_switches | switches, and DRC, LVS, extraction, fault | 30 | 5.3, and 0.3 |
-| comparator | comparator_offset, and DRC, LVS, extraction | 30 | 57.3, most of it waiting at the lowest priority, and 0.1 |
+| houvex | cal | 33 | 136.4 |
+| houvex | tone | 3 | 75.7 |
+| houvex | unit | 31 | 34.9 |
+| houvex | model | 90 | 19.8 |
+| houvex | powerup | 3 | 9.0 |
+| houvex | flow | 1 | 8.8 |
+| houvex | calpath | 3 | 5.4 |
+| houvex | startup | 4 | 5.3 |
+| houvex | loop | 3 | 4.0 |
+| houvex | skew, comparator_offset, inl, agree, comparator, rtl_exact, trim, logic | 1 to 30 each | 17.4 in all |
+| houvex | faults (4 planted) | 4 | 1.2 |
+| dac_switches | switches, and DRC, LVS, extraction, fault | 30 | 4.9, and 0.3 |
+| comparator | comparator_offset, and DRC, LVS, extraction | 30 | 79.8, most of it waiting at the lowest priority, and 0.1 |
 | dac_array | array, and DRC, LVS, extraction, fault | 30 | 0.3, and 0.4 |
 
-Against the quiet run of 35b14c0 (29.4 minutes, 212.8 CPU-minutes; tone 36.2, unit 23.6, cal 104.1)
-the tone at the default charge tolerance and element 0's unit readings at reltol 1e-5, which the
-tone's and unit_repeat's floors need, added 41 of those minutes. Signoff starts the three tone runs
-after the 33 cal, 31 unit and 3 inl runs, about 18 minutes in, and with eight runs at once each takes
-20.6 minutes (893 s alone), so they set CI's time; eight runs at once also cost more CPU each (one
-unit run took 52 s alone and 85 s in CI).
+Signoff now starts the runs in the locked rows' order, the three tone runs and the flow first: the
+tone runs end 23 to 28 minutes into the whole circuit's configuration, the cal runs 29 minutes in,
+and the configuration ends 41.3 minutes in, close to CI's CPU time over eight cores (327.3 / 8 = 40.9
+minutes), so it is the CPU time, not the tone's place in the order, that sets CI's time now. Against the quiet run of ac5b452 (41.1 minutes, 260.8 CPU-minutes; cal 108.9, tone 61.8,
+unit 39.2, the model not in its ledger) the 67 CPU-minutes more are the benches added with
+houvex_digital (flow 8.8, rtl_exact 0.6), the model's switching term, and cal and tone runs that took
+longer (136.4 and 75.7 minutes), a rise not traced to its cause.
 
 ## Use
 

@@ -60,8 +60,8 @@ and python/houvex/dwa.py) over 1.24 million words (row rtl_exact).
 - Size: 1,466 standard cells of sky130_fd_sc_hd, 32,122 um2 of die routed by the kit's stock
   OpenROAD flow at 40 % core utilisation, closed at 20 MHz at the slow (-40 C, 1.60 V) and fast
   (-40 C, 1.95 V) Liberty corners with 5 % derate: worst slack 0.299 and 0.133 ns (hold), 0
-  violations (flow/run.sh by hand on the committed tree; rows flow_routed, flow_slack_slow,
-  flow_slack_fast, flow_area, flow_cells in CI, not yet run on it).
+  violations (rows flow_routed, flow_slack_slow, flow_slack_fast, flow_area and flow_cells in the
+  CI run of f11449b).
 
 ## Power-up sequence
 
@@ -85,7 +85,7 @@ done still rises. The trim holds until the next reset.
 
 ## Results
 
-All figures are from the CI run on a clean clone of commit 466e191 (`bash .ci/run`, which runs `make
+All figures are from the CI run on a clean clone of commit f11449b (`bash .ci/run`, which runs `make
 test` and with it `signoff run` on the whole circuit's configuration and on the three drawn blocks'),
 at tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.89 V, 85 C, low), and in the fixed-seed mismatch runs that each row names. The source column says
@@ -115,7 +115,7 @@ schematics.
 | power | tt, mid-scale | at most 8 mW | 4.37 mW | transistors, three blocks extracted |
 | amplifier phase margin | differential and common-mode loops, codes 1, 16 and 31 | at least 55 deg | 67.1 deg, 67.2 deg | transistors, three blocks extracted |
 | calibration logic | self-checking bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus |
-| calibration logic, routed | sky130hd, 20 MHz, 5 % derate | 0 violations, slack at least 0 | 0 violations, slack 0.441 ns slow, 0.110 ns fast | OpenROAD |
+| digital front end (houvex_digital), routed | sky130hd, 20 MHz, 5 % derate | 0 violations, slack at least 0 | 0 violations, slack 0.299 ns slow, 0.133 ns fast (hold) | OpenROAD |
 
 The residual stays above the 0.5 mV stretch in some runs (worst 0.715 mV, 6 of 33 runs over 0.5 mV),
 as a 6-bit trim with a rounded mean of two searches allows. In some mismatch runs one decision of the
@@ -189,8 +189,9 @@ The switches as drawn by layout/dac_switches.py, under the array at its width.
 
 The comparator as drawn by layout/comparator.py.
 
-The plots are made by benches/plot_datasheet.py and benches/plot_tone.py from the run named above
-(`make datasheet-plots SPEC=build/signoff/houvex/spec`).
+The plots are made by benches/plot_datasheet.py and benches/plot_tone.py from the CI run of 466e191
+(`make datasheet-plots SPEC=build/signoff/houvex/spec`), the run before f11449b's; the plotted
+benches' figures in the results above read the same in both runs.
 
 ## Integration
 

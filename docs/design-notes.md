@@ -841,3 +841,9 @@ pre-tone runs would have to fall to about 96 CPU-minutes or the tone to under 10
 200 CPU-minutes about a quarter of all runs would have to go; no row, sample count or floor-bearing
 setting may be cut, and the remaining knobs (the tone's 60 held words, the ramp's tolerance) are
 worth under 2 % each. It stays in signoff/pending (ci-time) with this figure.
+Since the locked rows put the tone runs and the flow first, a fresh clone of f11449b took 43.7 minutes
+and 327.3 CPU-minutes (a first run of it 41.7 and 311.9): the tone runs end 23 to 28 minutes in and
+the configuration 41.3 minutes in, about its CPU time over eight cores, so the order no longer sets
+the time and only less CPU would. Against ac5b452 the front end's benches (flow 8.8, rtl_exact 0.6
+minutes), the model's switching term (model 19.8) and cal and tone runs of 136.4 and 75.7 minutes
+against 108.9 and 61.8, a rise not traced to its cause, added 67 CPU-minutes (README, ledger).

@@ -54,7 +54,7 @@ plan, with the change it brought and the test or run that covers it. "Run" means
 | M4 | Start-up at low supply was not understood | Explained and mended: below about 1.6 V at ss_cold the input pair cannot carry the loads and its current follows the input common mode, a positive common-mode path stronger than the common-mode feedback (the loop bench found +34 and +33 dB of that sign at 1.3 and 1.4 V), and the start-up node on 13 Mohm closed a 9 to 14 MHz limit cycle; the start-up's current now goes through a diode and its mirror (SU at 1/gm) with its threshold raised to 0.77 V at ss_cold | `signoff sim signoff/houvex.toml loop --corner ss_cold --at vdd=1.3,1.4,1.5,1.6`: output common mode 0.741 to 0.787 V, no common-mode crossover below 1.6 V, 60.5 deg at 1.6 V; rows startup_cm, startup_cm_low_supply and the common-mode margin in CI of 466e191 ; the start-up bench's 1 ms ramp at ss_cold read by hand: 25 mV of common-mode movement over 1.28 to 1.45 V, no ringing; the same ramp with low resistors and capacitors read by hand: monotonic from 1.0 V of supply, 0.720 to 0.850 V; `make startup-mc` (10 mismatch runs at ss_cold, ac5b452): every run ends at 0.842 to 0.853 V, and their waveforms read by hand show no ringing from 1.6 V on, five runs held at VSS below the supply range until 1.17 to 1.48 V (docs/design-notes.md, Open) | covered |
 | M5 | The main job gave no sign of life | `make main` says what it runs and how long it takes before it starts, and prints the tone deck's progress line every 5 us of circuit time while the run goes on | `make main` on a fresh clone of 33d9ab8 with an empty HOME, beside a CI run: it made build/venv, said what it runs and how long, printed a progress line every 5 us of circuit time, and wrote the spectrum (61.0 dB) after 22.9 minutes (16.7 CPU-minutes) | fixed |
 | M6 | The model misses the circuit's dynamic error | The model carries the switches' transition charges from a short block run of the extracted array and dac_switches at each run's corner and sample (benches/model_switches.sp): rise, fall, stay, and the toggle part that DWA folds at mid-scale (0.043 fC at tt, -94.6 dBc); the filter's distortion measured and left out (the filter alone within 0.07 dB of the model's biquad on the tone's words; H3 -85.7 dBc worst at 0.8 MHz) | the model on the tone bench's 1024 words at tt: 62.92 dB with the term, 62.88 dB without, against 62.95 dB on the transistors (CI of 466e191), by hand with the model bench's tone_record_sndr_db; the sndr_model rows in CI | covered |
-| M7 | CI was over its budget, and each drawn block adds to it | Where a run's time goes was measured first; the first profiles (22 s of netlist expansion a cal run, 41 % more device evaluation with the logic) were made without the kit's start-up setting, and with it a run pays about 3 s before its first time point and the logic costs nothing measurable, so the cost is the transient itself (a mismatch cal run: 64 % of its iterations in the search). Cut what no row reads: the 30 mismatch cal runs end after one four-period reading, read from 0.25 us after done and end 0.5 us after it (the repeat and the power are read at the corners); the powerup runs read the same way; the tone bench runs without the search. The drawn blocks' configurations run at the lowest priority beside the whole circuit's. No row, sample count or judged tolerance was cut; the tone's charge tolerance and element 0's unit readings were tightened for their floors | CI on a fresh clone of ac5b452 with an empty HOME on a quiet machine: 41.1 minutes on 8 cores, 260.8 CPU-minutes; 35b14c0: 29.4 minutes, 212.8 CPU-minutes; three recorded attempts and the analysis in docs/design-notes.md (Open); the ledger in the README | not met after three attempts (signoff/pending, ci-time) |
+| M7 | CI was over its budget, and each drawn block adds to it | Where a run's time goes was measured first; the first profiles (22 s of netlist expansion a cal run, 41 % more device evaluation with the logic) were made without the kit's start-up setting, and with it a run pays about 3 s before its first time point and the logic costs nothing measurable, so the cost is the transient itself (a mismatch cal run: 64 % of its iterations in the search). Cut what no row reads: the 30 mismatch cal runs end after one four-period reading, read from 0.25 us after done and end 0.5 us after it (the repeat and the power are read at the corners); the powerup runs read the same way; the tone bench runs without the search. The drawn blocks' configurations run at the lowest priority beside the whole circuit's. No row, sample count or judged tolerance was cut; the tone's charge tolerance and element 0's unit readings were tightened for their floors | CI on a fresh clone of f11449b with an empty HOME on a quiet machine: 43.7 minutes on 8 cores, 327.3 CPU-minutes; ac5b452: 41.1 minutes, 260.8 CPU-minutes; 35b14c0: 29.4 minutes, 212.8 CPU-minutes; three recorded attempts and the analysis in docs/design-notes.md (Open); the ledger in the README | not met after three attempts (signoff/pending, ci-time) |
 | M8 | The transistors' residual is wider than the search's arithmetic and than the model's calibration | not built here: the strobe-by-strobe comparison and the digital half step come later | none yet | open |
 
 ## Review of the plan beyond the specification
